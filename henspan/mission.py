@@ -1,0 +1,137 @@
+# ==============================================================================
+# mission.py    Two-phase benches: trim search, then mission mode
+# ==============================================================================
+"""Run a two-phase bench and print its figures.
+
+    python3 -m henspan.mission sp|pa|stab
+
+signoff runs this once for each corner, from the project's root, with
+SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD set.
+
+Phase one is the trim search at the corner, a transient of benches/search.sp
+with the RTL in d_cosim and the tester of benches/harness.sp. Phase two runs
+benches/BENCH_*.sp in mission mode, with the code found on FUSE and FUSE_VALID
+high (benches/mission.sp), in a fresh ngspice run. There the logic is its
+synthesised netlist of kit cells, because d_cosim holds its outputs at zero
+at an operating point and Icarus cannot run a second analysis. Phase two of pa
+also starts its RF at time zero rather than after 1.2 us of search, where
+ngspice cannot shorten the time step far enough to follow the saturated
+output pair.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from henspan import MeasurementError
+from henspan import pa_post, sp_post
+
+CODE_BITS = 5
+STDCELLS  = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+BENCHES   = {
+    "sp": ("benches/sp_ac.sp", sp_post.measure),
+    "pa": ("benches/pa_rf.sp", pa_post.measure),
+    "stab": ("benches/stab_kick.sp", None),
+}
+
+
+def _environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasurementError(f"{name} is not set; this command is run by signoff")
+    return value
+
+
+def _deck(title, root, logic, parts, parameters=()):
+    lines = [f"* {title}",
+             f".include {_environment('SIGNOFF_HEADER')}",
+             f".include {_environment('SIGNOFF_NETLIST')}",
+             f".include {_environment('PDK_ROOT')}/{STDCELLS}",
+             f".include {logic}",
+             f".include {root}/ip/henspan.sp"]
+    lines += [f".param {name} = {value}" for name, value in parameters]
+    lines += [f".include {root}/{part}" for part in parts]
+    return "\n".join(lines + [".end"]) + "\n"
+
+
+def run_ngspice(deck_path, log_path):
+    """Run a deck in its folder; any error line or a non-zero exit raises."""
+    with open(log_path, "w") as log:
+        done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent,
+                              stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = Path(log_path).read_text(errors="replace")
+    errors = [line.strip() for line in text.splitlines()
+              if re.match(r"\s*(Error|ERROR)\b", line) or "Timestep too small" in line]
+    if done.returncode != 0 or errors:
+        raise MeasurementError(f"ngspice failed on {deck_path.name}: "
+                               f"{errors[0] if errors else f'exit code {done.returncode}'}; see {log_path}")
+    return text
+
+
+def code_from_log(text, vdd):
+    """The code read on CODE[4:0] at the end of the search; every bit must sit near a rail."""
+    code = 0
+    for bit in range(CODE_BITS):
+        found = re.findall(rf"(?m)^code_bit{bit}\s*=\s*(\S+)", text)
+        if len(found) != 1:
+            raise MeasurementError(f"the search log has {len(found)} values of code_bit{bit}")
+        level = float(found[0]) / vdd
+        if 0.1 < level < 0.9:
+            raise MeasurementError(f"CODE[{bit}] ends at {level:.2f} of VDD, neither low nor high")
+        code |= (level >= 0.5) << bit
+    return code
+
+
+def search(root, folder, vdd):
+    """Phase one: the code that the search finds at this corner and sample."""
+    # ngspice lowers the case of sim_args, so d_cosim gets a link in the run folder
+    link = folder / "trim_ctrl.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(root / "build/logic/trim_ctrl.vvp")
+    logic = (root / "ip/trim_logic.sp").read_text()
+    if "$ROOT/build/logic/trim_ctrl.vvp" not in logic:
+        raise MeasurementError("ip/trim_logic.sp no longer names $ROOT/build/logic/trim_ctrl.vvp")
+    (folder / "trim_logic.sp").write_text(logic.replace("$ROOT/build/logic/trim_ctrl.vvp", "./trim_ctrl.vvp"))
+
+    deck = folder / "search.sp"
+    deck.write_text(_deck("trim search", root, folder / "trim_logic.sp",
+                          ["benches/harness.sp", "benches/search.sp"]))
+    return code_from_log(run_ngspice(deck, folder / "search.log"), vdd)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        raise MeasurementError(f"usage: python3 -m henspan.mission {'|'.join(BENCHES)}")
+    body, measure = BENCHES[argv[0]]
+    root = Path.cwd()
+    folder = Path(_environment("SIGNOFF_DIR"))
+    vdd = float(_environment("SIGNOFF_VDD"))
+
+    code = search(root, folder, vdd)
+
+    deck = folder / "mission.sp"
+    deck.write_text(_deck(f"{argv[0]} in mission mode", root, root / "build/logic/trim_logic_gates.sp",
+                          ["benches/mission.sp", body], [("code", code)]))
+    text = run_ngspice(deck, folder / "mission.log")
+
+    figures = measure(folder) if measure else {}
+    print(f"code = {code}")
+    for line in text.splitlines():
+        if re.match(r"^\w+\s*=\s*\S+\s*$", line):
+            print(line.strip())
+    for name, value in figures.items():
+        if value is None:
+            print(f"mission: {name} not printed, the sweep never compressed by 1 dB", file=sys.stderr)
+        else:
+            print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"mission: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,95 @@
+# ==============================================================================
+# sp_post.py    Figures of the sp bench
+# ==============================================================================
+"""Print the sp bench's figures from its wrdata files.
+
+    python3 -m henspan.sp_post DIR
+
+DIR (default $SIGNOFF_DIR) holds sp_port1.txt, sp_port2.txt and sp_port3.txt,
+one AC run with the source behind port K, each written by
+
+    wrdata sp_portK.txt v(p1) v(p2) v(p3) i(vp1) i(vp2) i(vp3)
+
+Port 1 is RFIN_P, port 2 RFIN_N and port 3 RFOUT, each referred to 50 ohm.
+The source VPK is placed with + at port node pK, so the current into the
+circuit is -i(vpK). The figures are printed as "name = value" only once every
+one is computed, and any fault in the input gives a message on stderr and a
+non-zero exit.
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from henspan import MeasurementError
+from henspan.sparam import mixed_mode, s_matrix, sp_summary
+from henspan.wrdata import read_wrdata
+
+PORTS                  = 3
+PORT_CURRENT_SIGN      = -1     # current into the circuit per unit of i(vpK)
+FIGURES                = ("s21_42_db", "s21_52_db", "s21_62_db", "s21_droop_db",
+                          "k_min", "delta_max", "k_cm_min")
+
+
+def read_ports(directory):
+    """Frequency, and voltage and current into the circuit as (frequency, excitation, port)."""
+    voltage_names = [f"v(p{port})" for port in range(1, PORTS + 1)]
+    current_names = [f"i(vp{port})" for port in range(1, PORTS + 1)]
+
+    frequency = None
+    voltage, current = [], []
+    for excitation in range(1, PORTS + 1):
+        path = Path(directory) / f"sp_port{excitation}.txt"
+        data = read_wrdata(path, voltage_names + current_names)
+        if data.scale_name != "frequency":
+            raise MeasurementError(f"{path}: scale is {data.scale_name!r}, not frequency")
+        if frequency is None:
+            frequency = data.scale
+        elif data.scale.shape != frequency.shape or not np.allclose(data.scale, frequency, rtol=1e-9):
+            raise MeasurementError(f"{path}: frequency points differ from sp_port1.txt")
+
+        voltage.append([data.vectors[name] for name in voltage_names])
+        current.append([PORT_CURRENT_SIGN * data.vectors[name] for name in current_names])
+
+    # (excitation, port, frequency) to (frequency, excitation, port)
+    voltage = np.moveaxis(np.array(voltage, dtype=complex), 2, 0)
+    current = np.moveaxis(np.array(current, dtype=complex), 2, 0)
+    return frequency, voltage, current
+
+
+def measure(directory):
+    frequency, voltage, current = read_ports(directory)
+    differential, common = mixed_mode(frequency, s_matrix(voltage, current))
+    figures = sp_summary(frequency, differential, common)
+
+    bad = [name for name in FIGURES if not np.isfinite(figures[name])]
+    if bad:
+        raise MeasurementError(f"no finite value for {', '.join(bad)}")
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m henspan.sp_post",
+                                     description="Print the sp bench's figures.")
+    parser.add_argument("directory", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
+                        help="folder holding sp_port1.txt to sp_port3.txt (default $SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+    if arguments.directory is None:
+        parser.error("no folder given and SIGNOFF_DIR is not set")
+
+    try:
+        figures = measure(arguments.directory)
+    except MeasurementError as error:
+        print(f"sp_post: {error}", file=sys.stderr)
+        return 1
+
+    for name in FIGURES:
+        print(f"{name} = {figures[name]:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

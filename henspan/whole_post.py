@@ -1,0 +1,116 @@
+# ==============================================================================
+# whole_post.py    Tone gain of the whole-circuit bench
+# ==============================================================================
+"""Print the whole bench's output power and gain from its wrdata file.
+
+    python3 -m henspan.whole_post DIR
+
+DIR (default $SIGNOFF_DIR) holds whole_tone.txt and whole_out.txt. The file
+whole_tone.txt has one item a line, each exactly once, and # starts a comment:
+
+    frequency      52e9     tone frequency (Hz)
+    available_dbm  -20      available power of the source (dBm)
+    periods        10       whole periods measured at the end of the file
+    load           50       resistance at RFOUT (ohm)
+
+The output is written by
+
+    wrdata whole_out.txt v(rfout)
+
+and the tone at the given frequency is taken over the last periods of the
+file, with no time step there longer than a twentieth of a period. The output
+power is the fundamental into the load, and gain_db is pout_dbm less
+available_dbm. Both are printed as "name = value" once both are computed. Any
+fault in the input gives a message on stderr and a non-zero exit.
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from henspan import MeasurementError
+from henspan.power import dbm, load_power, tone
+from henspan.settings import read_settings, whole_periods
+from henspan.wrdata import read_wrdata
+
+TONE_FILE              = "whole_tone.txt"
+OUTPUT_FILE            = "whole_out.txt"
+SETTINGS               = ("frequency", "available_dbm", "periods", "load")
+POINTS_PER_PERIOD      = 20       # least, over the measured periods
+
+
+def read_tone(directory):
+    path = Path(directory) / TONE_FILE
+    settings, _ = read_settings(path, SETTINGS)
+    settings["periods"] = whole_periods(path, settings)
+    if min(settings["frequency"], settings["load"]) <= 0:
+        raise MeasurementError(f"{path}: frequency and load must be positive")
+    return settings
+
+
+def read_output(directory, settings):
+    path = Path(directory) / OUTPUT_FILE
+    data = read_wrdata(path, ["v(rfout)"])
+    if data.scale_name != "time":
+        raise MeasurementError(f"{path}: scale is {data.scale_name!r}, not time")
+    if np.iscomplexobj(data.vectors["v(rfout)"]):
+        raise MeasurementError(f"{path}: complex column in a transient (vector listed twice?)")
+
+    time = data.scale
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+
+    period = 1 / settings["frequency"]
+    start = time[-1] - settings["periods"] * period
+    if start < time[0]:
+        raise MeasurementError(f"{path}: {settings['periods']} periods need "
+                               f"{settings['periods'] * period:g} s, the data holds "
+                               f"{time[-1] - time[0]:g} s")
+
+    first = max(np.searchsorted(time, start, side="right") - 1, 0)
+    longest = np.diff(time[first:]).max()
+    if longest > period / POINTS_PER_PERIOD:
+        raise MeasurementError(f"{path}: time step of {longest:g} s is longer than "
+                               f"1/{POINTS_PER_PERIOD} of a period")
+    return time, data.vectors["v(rfout)"]
+
+
+def measure(directory):
+    settings = read_tone(directory)
+    time, output = read_output(directory, settings)
+
+    amplitude, _ = tone(time, output, settings["frequency"], settings["periods"])
+    pout_dbm = float(dbm(load_power(amplitude, settings["load"])))
+    figures = {"pout_dbm": pout_dbm, "gain_db": pout_dbm - settings["available_dbm"]}
+
+    bad = [name for name, value in figures.items() if not np.isfinite(value)]
+    if bad:
+        raise MeasurementError(f"no finite value for {', '.join(bad)}")
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m henspan.whole_post",
+                                     description="Print the whole bench's output power and gain.")
+    parser.add_argument("directory", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
+                        help=f"folder holding {TONE_FILE} and {OUTPUT_FILE} (default $SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+    if arguments.directory is None:
+        parser.error("no folder given and SIGNOFF_DIR is not set")
+
+    try:
+        figures = measure(arguments.directory)
+    except MeasurementError as error:
+        print(f"whole_post: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

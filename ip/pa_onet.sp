@@ -1,0 +1,57 @@
+*******************************************************************************
+* pa_onet.sp  output coupled resonator and balun to 50 ohm
+*******************************************************************************
+
+* Coupled-resonator prototype (Bassi et al., Section III and Section IV-a),
+* with R3 = RL = 50 ohm, fL = 40 GHz and Q = w C3 R3 = 0.9 (equation 1).
+* d = 2.4 and m/(d-m) = 1.2 (equations 2 and 5) give m = 1.309, l = 1.091, and
+*   C3 = Q/(w R3) = 71.6 fF     L3 = 221.1 pH     L2 = L3/l = 202.6 pH
+*   L1 = m L2     = 265.3 pH    C1 = 59.7 fF
+* The Norton step on L2b = 35.8 pH and L3 gives n = ((L2b + L3)/L3)^2 = 1.35,
+* so the collectors see the prototype divided by n, 52 ohm in parallel form
+* at 52 GHz in circuit, and carry n C1 = 80.6 fF differential.
+
+.subckt pa_onet col_p col_n rfout vcc gnd
+
+* --- transformer, Lp = Ls = 120.8 pH, k = 0.606 (equation 6) ----------------
+
+* Centre-tapped primary in two halves coupled 0.4, each coupled 0.507 to
+* the secondary. Rdc is TopMetal2 at 2 ohm per nH; Rp sets Q = 12 at 52 GHz.
+rpadc   col_p   pa_i    0.121
+lpa     pa_i    vcc     43.16p
+rpap    pa_i    vcc     255.7
+rpbdc   vcc     pb_i    0.121
+lpb     pb_i    col_n   43.16p
+rpbp    pb_i    col_n   255.7
+
+* secondary grounded at one end, the balun to single-ended RFOUT
+rsdc    sec     s_i     0.242
+ls      s_i     gnd     120.8p
+rsp     s_i     gnd     511.3
+
+kpp     lpa  lpb  0.4
+kps1    lpa  ls   0.5072
+kps2    lpb  ls   0.5072
+
+* --- series inductor L2s = 29.3 pH (equation 6) -------------------------------
+
+r2dc    sec     l2_i    0.059
+l2      l2_i    rfout   29.29p
+r2p     l2_i    rfout   123.9
+
+* --- resonator capacitors -------------------------------------------------------
+
+* C1 top-up, 11.6 fF differential over the output pair's 69 fF. With it each
+* collector carries 161 fF, against 200 fF allowed.
+xc1     col_p   col_n  cap_cmim    w=2.72u  l=2.72u
+
+* C3 = 40 fF pad + 31.6 fF
+xc3     rfout   gnd    cap_cmim    w=4.54u  l=4.54u
+xpad    rfout   gnd    cparasitic  c=40f
+
+* --- centre-tap snubber, 3 ohm and 2 pF ----------------------------------------
+
+xvsc    vcc     vcc_s       cap_cmim  w=36.46u  l=36.46u
+xvsr    vcc_s   gnd    gnd  rsil      w=8u      l=2.14u
+
+.ends pa_onet

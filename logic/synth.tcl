@@ -1,0 +1,16 @@
+# ============================================================================
+# synth.tcl -- trim_ctrl to sg13g2 standard cells
+# ============================================================================
+yosys -import
+set liberty $::env(LIBERTY)
+
+read_slang rtl/trim_ctrl.sv
+hierarchy -top trim_ctrl
+synth -top trim_ctrl -flatten
+dfflibmap -liberty $liberty
+abc -liberty $liberty
+hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
+splitnets -ports
+opt_clean
+tee -o build/logic/trim_ctrl.stat stat -liberty $liberty
+write_json build/logic/trim_ctrl.json
