@@ -7,10 +7,12 @@ STDCELL    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY    := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 PYTHON     ?= python3
 CONFIGS    := $(wildcard signoff/*.toml)
-BENCHES    := whole sp pa trim
+BENCHES    := whole sp pa trim stab logic
+DESIGN     := rf_sp rf_pa rf_kick rf_rep pa_onet_eff bias_zout bias_trim dac_codes cmp_trip
+CORNERS    := tt,slow_cold,slow_hot,fast_cold,fast_hot
 BUILD      := build/logic
 
-.PHONY: all logic test unit signoff typical clean
+.PHONY: all logic test unit signoff typical design clean
 
 all: logic
 
@@ -40,6 +42,10 @@ signoff: logic
 # ---- the benches at the typical corner --------------------------------------
 typical: logic
 	@for bench in $(BENCHES); do signoff sim signoff/henspan.toml $$bench --corner tt || exit 1; done
+
+# ---- block design benches, five corners, results in build/design -----------
+design:
+	signoff sim benches/design/design.toml $(DESIGN) --corner $(CORNERS) --out build/design
 
 clean:
 	rm -rf build

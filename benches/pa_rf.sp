@@ -1,7 +1,7 @@
 * ============================================================================
 * pa_rf.sp -- phase two of the pa bench, stepped power at 52 GHz
 * ============================================================================
-* Seven steps of available power, -20 to +2 dBm, each 0.6 ns long, of which
+* Eight steps of available power, -20 to +4 dBm, each 0.6 ns long, of which
 * the last ten periods are measured. E = sqrt(8 R P) into R = 100 ohm, and
 * each 50 ohm half of the source carries half of the differential EMF.
 
@@ -14,7 +14,7 @@ xdut rfin_p rfin_n rfout vcc_pin vdd_pin 0 iref_pin itrim_pin tclk_pin trst_pin 
 + fuse4_pin fuse3_pin fuse2_pin fuse1_pin fuse0_pin valid_pin
 + code4_pin code3_pin code2_pin code1_pin code0_pin done_pin henspan
 
-* ---- stepped source, EMF for -20 -12 -8 -5 -2 0 2 dBm ------------------------
+* ---- stepped source, EMF for -20 -12 -8 -5 -2 0 2 4 dBm ----------------------
 vemf emf 0 pwl(0 0 {t_rf} 0
 + {t_rf+t_ramp_rf}          0.08944  {t_rf+1*t_step}           0.08944
 + {t_rf+1*t_step+t_ramp_rf} 0.22467  {t_rf+2*t_step}           0.22467
@@ -22,7 +22,8 @@ vemf emf 0 pwl(0 0 {t_rf} 0
 + {t_rf+3*t_step+t_ramp_rf} 0.50297  {t_rf+4*t_step}           0.50297
 + {t_rf+4*t_step+t_ramp_rf} 0.71047  {t_rf+5*t_step}           0.71047
 + {t_rf+5*t_step+t_ramp_rf} 0.89443  {t_rf+6*t_step}           0.89443
-+ {t_rf+6*t_step+t_ramp_rf} 1.12602  {t_rf+7*t_step}           1.12602)
++ {t_rf+6*t_step+t_ramp_rf} 1.12602  {t_rf+7*t_step}           1.12602
++ {t_rf+7*t_step+t_ramp_rf} 1.41757  {t_rf+8*t_step}           1.41757)
 remf emf 0 1meg
 brfp rfp_src 0 v = 0.5*v(emf)*sin(2*pi*{f_rf}*time)
 rrfp rfp_src rfin_p 50
@@ -35,24 +36,26 @@ set wr_singlescale
 set wr_vecnames
 save v(rfout) v(vcc_pin) i(vvcc) v(vdd_pin) i(vvdd) v(xdut.oc_p) v(xdut.oc_n)
 + v(xdut.xout.xp00.e) v(xdut.xout.xn00.e) l.xdut.xist.lsa#branch l.xdut.xist.lsb#branch
-tran 0.5p 4.7n 0 0.5p
+tran 0.5p 5.3n 0 0.5p
 
 let vce_p = v(xdut.oc_p) - v(xdut.xout.xp00.e)
 let vce_n = v(xdut.oc_n) - v(xdut.xout.xn00.e)
 let ib_out = l.xdut.xist.lsb#branch - l.xdut.xist.lsa#branch
-meas tran vce_peak_p max vce_p from=0.5n to=4.7n
-meas tran vce_peak_n max vce_n from=0.5n to=4.7n
+meas tran vce_peak_p max vce_p from=0.5n to=5.3n
+meas tran vce_peak_n max vce_n from=0.5n to=5.3n
 let vce_peak_v = vce_peak_p
 if vce_peak_n gt vce_peak_p
   let vce_peak_v = vce_peak_n
 end
-meas tran vce_least_step5 min vce_p from=3.3n to=3.5n
-meas tran vce_least_step6 min vce_p from=3.9n to=4.1n
-meas tran vce_least_p min vce_p from=4.5n to=4.7n
-meas tran vce_least_n min vce_n from=4.5n to=4.7n
-meas tran ib_sat avg ib_out from=4.5n to=4.7n
+meas tran vce_least_p min vce_p from=5.1n to=5.3n
+meas tran vce_least_n min vce_n from=5.1n to=5.3n
+meas tran ib_sat avg ib_out from=5.1n to=5.3n
 let ib_sat_ua = 1e6*ib_sat
-print vce_peak_v ib_sat_ua
+let vce_least_v = vce_least_p
+if vce_least_n lt vce_least_p
+  let vce_least_v = vce_least_n
+end
+print vce_peak_v vce_least_v ib_sat_ua
 
 wrdata pa_sweep.txt v(rfout) v(vcc_pin) i(vvcc) v(vdd_pin) i(vvdd)
 echo "frequency 52e9" > pa_steps.txt
@@ -66,4 +69,5 @@ echo "step 4 -5 0.50297 2.9e-9" >> pa_steps.txt
 echo "step 5 -2 0.71047 3.5e-9" >> pa_steps.txt
 echo "step 6 0 0.89443 4.1e-9" >> pa_steps.txt
 echo "step 7 2 1.12602 4.7e-9" >> pa_steps.txt
+echo "step 8 4 1.41757 5.3e-9" >> pa_steps.txt
 .endc

@@ -29,7 +29,7 @@ run named.
        replica built of the output's own units with the same RF-bypassed
        ballast, on only while a search runs.
      - trim bench, twenty samples at five corners, row iq_trimmed; each sample
-       prints its open-loop replica ratio error. RESULT_R1
+       prints its open-loop replica ratio error. Met on the schematic: the worst of 100 samples is 4.22% (fast_hot sample 14). The per-sample open-loop ratio is not printed yet (signoff/pending, trim_replica_ratio); its systematic part is -0.26% to -0.02% (benches/design/rf_rep.sp).
    * - R2
      - At 1.1 V the supply feed, winding resistance and ballast leave about
        0.55 V of swing a side, so 100 ohm between the collectors gives only
@@ -39,15 +39,15 @@ run named.
        in series and their loss in parallel; 0.2 ohm and 100 pH supply feeds
        in every bench.
      - pa bench at slow_cold and slow_hot, row psat, with the least collector
-       voltage of the output pair at saturation printed. RESULT_R2
+       voltage of the output pair at saturation printed. psat is met at 10.8 dBm (slow_cold) and 9.6 dBm (slow_hot). The least Vce at the top step is 0.19 to 0.33 V, under 0.4 V, and is listed in signoff/pending (budget_vce_least).
    * - R3
      - At 100 ohm the output network absorbs only about 95 fF a collector
        against about 176 fF of array, which droops the top band edge by 5 dB.
      - high
      - 55 ohm load allowing about 200 fF a collector, d near 2.4 and
        m/(d - m) near 1.2, and a collector capacitance budget for pa_out.
-     - Design bench benches/design/pa_onet_zin.sp (Re Zin and passive
-       efficiency at 42, 52 and 62 GHz); sp rows at every corner. RESULT_R3
+     - Design bench benches/design/pa_onet_eff.sp (Re Zin and passive
+       efficiency at 42, 52 and 62 GHz); sp rows at every corner. The collectors see 46 to 50 ohm with 49 to 57 ohm in parallel at 52 GHz, with 161 fF a collector. Passive efficiency is 76 to 78%, 76 to 77% and 71 to 73% at 42, 52 and 62 GHz over the five corners. The sp rows are met at every corner, the least S21 being 11.6 dB at 62 GHz, slow_hot.
    * - R4
      - A search that clears the bit under test ends on the largest code
        below target, so the error spans a whole LSB, and the multiplying DAC
@@ -70,7 +70,7 @@ run named.
        found code on FUSE.
      - whole, sp, pa and trim all measure with FUSE_VALID high; the logic
        bench checks that FUSE_VALID turns trim_on off at once, also in the
-       middle of a search. RESULT_R5
+       middle of a search. All four measure in mission mode; the logic bench passes.
    * - R6
      - Neither an HBT nor an NMOS follower can make VB_OUT at 1.1 V, a 1 mA
        diode reference is about 71 ohm, and the base current reverses under
@@ -80,7 +80,7 @@ run named.
        of the output's units, near 20 ohm at every code; no feedback
        amplifier is used.
      - Design bench benches/design/bias_zout.sp (VB_OUT impedance from DC to
-       10 GHz at codes 0 and 31). RESULT_R6
+       10 GHz at codes 0 and 31). Missed at DC: 22 to 34 ohm at codes 0 and 31, because the plan left out the units' emitter resistance; under 1 ohm above 300 MHz. Listed in signoff/pending (budget_vb_out_impedance). The base current stays positive under drive at every corner (405 uA at fast_hot), so VB_OUT only sources it.
    * - R7
      - The model must rerun its own transistor Psat and every fault reruns its
        row at five corners, so CI overran its aim.
@@ -106,7 +106,7 @@ run named.
      - A kicked transient in mission mode, with current pulses in common and
        differential mode at the output and driver bases, whose ringing must
        decay, as a row of the project's own at every corner.
-     - stab bench, row stability_decay of signoff/henspan.toml. RESULT_S1
+     - stab bench, row stability_decay of signoff/henspan.toml. Met on the schematic at every corner, worst 0.072 at fast_cold. The common-mode K printed by the sp bench is above 1e20 at every corner, as the case predicted, and gates nothing.
    * - S2
      - The half-LSB search offset had no owner: if no block adds it the
        quantization error runs from -2.7% to 0, and if two blocks add it the
@@ -114,9 +114,10 @@ run named.
      - high
      - pa_dac alone subtracts half an LSB while trim_on is high, and pa_cmp
        compares with I_TRIM itself. DNL is held to 0.2 LSB, which adds
-       0.4% to the trim budget.
+       0.55% (0.2 of the 2.77% LSB at the largest untrimmed factor) to the
+       trim budget, for 5.9% in all.
      - Design bench benches/design/dac_codes.sp (every code, DNL and the
-       half-LSB step); trim bench, row iq_trimmed. RESULT_S2
+       half-LSB step); trim bench, row iq_trimmed. pa_dac holds one half-LSB cell that is on only while trim_on is low. The nominal DNL is 0.023 LSB or less and the half-LSB step 0.500 LSB at every corner; with 0.2 LSB of DNL the budget is 5.9%. iq_trimmed is met.
 
 2. Run time
 ===========

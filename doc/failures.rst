@@ -56,3 +56,66 @@ Cause
 Fix
   The benches give a maximum step of 1 ns, and a pulse source whose edges start
   with the tone holds the step below 0.6 ps in the RF part only.
+
+5. The power sweep stalled after the search
+============================================
+
+Cause
+  With the tone starting 1.2 us into the run, ngspice could not shorten the
+  step far enough (it stopped at 1.25e-21 s, a few units of the time's last
+  digit) when the saturated output pair needed it, and aborted with "Timestep
+  too small" at the +2 dBm step, with either integration method.
+
+Fix
+  The pa bench runs in two phases (henspan/mission.py): the search as its own
+  transient, then the power sweep in a fresh run that starts at time zero in
+  mission mode with the found code on FUSE.
+
+6. Forcing ITRIM to VCC stalled the trim bench
+===============================================
+
+Cause
+  To read the open-loop replica ratio the tester was to hold ITRIM at VCC
+  while a second search held the replica on. At fast_cold that run crawled
+  for more than 5 minutes, with a relay of 1 or 20 ohm and with a plain
+  resistor alike, while the same deck without the forcing took 45 s.
+
+Fix
+  None yet. The forcing phase was taken out of the trim bench, and the
+  per-sample ratio is listed in signoff/pending. The systematic ratio error
+  comes from benches/design/rf_rep.sp.
+
+7. A DAC step settled too slowly with the off current dumped to ground
+=======================================================================
+
+Cause
+  With each steering switch dumping its current to ground, the dump node
+  swung to ground and back on every code change, and a step was still 1.8/8
+  LSB away from its end value 80 ns after the change.
+
+Fix
+  The dump current goes into four output units, which hold the dump node near
+  VB_OUT. The same step is now within 0.22/8 LSB at 80 ns.
+
+8. The interstage peaked at 30 GHz
+===================================
+
+Cause
+  An output unit whose emitter ballast is bypassed by a small capacitor shows
+  a negative input resistance below the band, which the interstage turned
+  into a gain peak near 30 GHz.
+
+Fix
+  Each output unit's bypass is 1 pF, which keeps that region below 15 GHz,
+  where the interstage has no resonance.
+
+9. The IREF mirror was 10% off
+===============================
+
+Cause
+  A plain NMOS mirror at this density ran its diode at 0.45 V and its copy at
+  0.6 to 0.8 V, and channel-length modulation moved the copy by 10%.
+
+Fix
+  Both branches are self-cascoded, which holds the mirror devices at equal
+  drain voltage.

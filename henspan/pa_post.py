@@ -50,8 +50,6 @@ never compresses by 1 dB prints no p1db_dbm and no ampm_deg and says so on
 stderr.
 """
 
-import argparse
-import os
 import sys
 from pathlib import Path
 from typing import NamedTuple
@@ -59,6 +57,7 @@ from typing import NamedTuple
 import numpy as np
 
 from henspan import MeasurementError
+from henspan.post import finite, run
 from henspan.power import available_power, dbm, load_power, mean_power, sweep_summary, tone, watts
 from henspan.settings import read_settings, whole_periods
 from henspan.wrdata import read_wrdata
@@ -231,34 +230,12 @@ def measure(directory):
         "gain_db_small": summary.gain_small_db,
         "ampm_deg":      summary.am_pm_p1db_deg,
     }
-    bad = [name for name, value in figures.items() if value is not None and not np.isfinite(value)]
-    if bad:
-        raise MeasurementError(f"no finite value for {', '.join(bad)}")
-    return figures
+    return finite(figures)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m henspan.pa_post",
-                                     description="Print the pa bench's figures.")
-    parser.add_argument("directory", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
-                        help=f"folder holding {STEPS_FILE} and {SWEEP_FILE} (default $SIGNOFF_DIR)")
-    arguments = parser.parse_args(argv)
-    if arguments.directory is None:
-        parser.error("no folder given and SIGNOFF_DIR is not set")
-
-    try:
-        figures = measure(arguments.directory)
-    except MeasurementError as error:
-        print(f"pa_post: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        if value is None:
-            print(f"pa_post: {name} not printed, the gain never fell 1 dB below "
-                  "the lowest step's", file=sys.stderr)
-        else:
-            print(f"{name} = {value:.4f}")
-    return 0
+    return run("pa_post", "Print the pa bench's figures.", f"{STEPS_FILE} and {SWEEP_FILE}", measure, argv,
+               missing="the gain never fell 1 dB below the lowest step's")
 
 
 if __name__ == "__main__":

@@ -17,14 +17,13 @@ one is computed, and any fault in the input gives a message on stderr and a
 non-zero exit.
 """
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from henspan import MeasurementError
+from henspan.post import finite, run
 from henspan.sparam import mixed_mode, s_matrix, sp_summary
 from henspan.wrdata import read_wrdata
 
@@ -64,31 +63,11 @@ def measure(directory):
     frequency, voltage, current = read_ports(directory)
     differential, common = mixed_mode(frequency, s_matrix(voltage, current))
     figures = sp_summary(frequency, differential, common)
-
-    bad = [name for name in FIGURES if not np.isfinite(figures[name])]
-    if bad:
-        raise MeasurementError(f"no finite value for {', '.join(bad)}")
-    return figures
+    return finite({name: figures[name] for name in FIGURES})
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m henspan.sp_post",
-                                     description="Print the sp bench's figures.")
-    parser.add_argument("directory", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
-                        help="folder holding sp_port1.txt to sp_port3.txt (default $SIGNOFF_DIR)")
-    arguments = parser.parse_args(argv)
-    if arguments.directory is None:
-        parser.error("no folder given and SIGNOFF_DIR is not set")
-
-    try:
-        figures = measure(arguments.directory)
-    except MeasurementError as error:
-        print(f"sp_post: {error}", file=sys.stderr)
-        return 1
-
-    for name in FIGURES:
-        print(f"{name} = {figures[name]:.4f}")
-    return 0
+    return run("sp_post", "Print the sp bench's figures.", "sp_port1.txt to sp_port3.txt", measure, argv)
 
 
 if __name__ == "__main__":

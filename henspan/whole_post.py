@@ -24,14 +24,13 @@ available_dbm. Both are printed as "name = value" once both are computed. Any
 fault in the input gives a message on stderr and a non-zero exit.
 """
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from henspan import MeasurementError
+from henspan.post import finite, run
 from henspan.power import dbm, load_power, tone
 from henspan.settings import read_settings, whole_periods
 from henspan.wrdata import read_wrdata
@@ -86,30 +85,12 @@ def measure(directory):
     pout_dbm = float(dbm(load_power(amplitude, settings["load"])))
     figures = {"pout_dbm": pout_dbm, "gain_db": pout_dbm - settings["available_dbm"]}
 
-    bad = [name for name, value in figures.items() if not np.isfinite(value)]
-    if bad:
-        raise MeasurementError(f"no finite value for {', '.join(bad)}")
-    return figures
+    return finite(figures)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m henspan.whole_post",
-                                     description="Print the whole bench's output power and gain.")
-    parser.add_argument("directory", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
-                        help=f"folder holding {TONE_FILE} and {OUTPUT_FILE} (default $SIGNOFF_DIR)")
-    arguments = parser.parse_args(argv)
-    if arguments.directory is None:
-        parser.error("no folder given and SIGNOFF_DIR is not set")
-
-    try:
-        figures = measure(arguments.directory)
-    except MeasurementError as error:
-        print(f"whole_post: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return run("whole_post", "Print the whole bench's output power and gain.",
+               f"{TONE_FILE} and {OUTPUT_FILE}", measure, argv)
 
 
 if __name__ == "__main__":

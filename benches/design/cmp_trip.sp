@@ -12,7 +12,6 @@ cmp_trip: pa_cmp trip error against I_TRIM and decision time
 
 .param vdd   = 1.2
 .param itrim = 6m
-.temp 27
 
 * ---------------------------------------------------------------------------
 * Supplies

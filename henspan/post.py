@@ -1,0 +1,46 @@
+# ==============================================================================
+# post.py    Command line shared by the bench posts
+# ==============================================================================
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from henspan import MeasurementError
+
+
+def finite(figures):
+    """The figures, once every one that has a value is finite."""
+    bad = [name for name, value in figures.items() if value is not None and not np.isfinite(value)]
+    if bad:
+        raise MeasurementError(f"no finite value for {', '.join(bad)}")
+    return figures
+
+
+def run(name, description, holding, measure, argv=None, missing=""):
+    """Measure the folder given (default $SIGNOFF_DIR) and print its figures.
+
+    Nothing is printed unless every figure was computed. A figure whose value
+    is None is left out, and stderr says why (missing).
+    """
+    parser = argparse.ArgumentParser(prog=f"python3 -m henspan.{name}", description=description)
+    parser.add_argument("directory", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
+                        help=f"folder holding {holding} (default $SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+    if arguments.directory is None:
+        parser.error("no folder given and SIGNOFF_DIR is not set")
+
+    try:
+        figures = measure(arguments.directory)
+    except MeasurementError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+
+    for figure, value in figures.items():
+        if value is None:
+            print(f"{name}: {figure} not printed, {missing}", file=sys.stderr)
+        else:
+            print(f"{figure} = {value:.4f}")
+    return 0

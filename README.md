@@ -25,7 +25,31 @@ search clocked by the tester.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no block is drawn yet) and was made by
+`signoff run signoff/henspan.toml`, the run that CI makes, at the five corners of the specification
+(tt; ss at 1.1 V and 0 and 85 C; ff at 1.3 V and 0 and 85 C), with twenty mismatch samples a corner
+for the trim rows. "Worst" is the worst corner or sample.
+
+| Row | Limit | tt | Worst | Where |
+|---|---|---|---|---|
+| Whole circuit, trimmed by its own search, gain of a 52 GHz tone | 10 dB or more | 17.35 dB | 13.07 dB | slow_hot |
+| S21 at 42 / 52 / 62 GHz | 10 dB or more | 17.0 / 17.7 / 16.6 dB | 14.1 / 13.2 / 11.6 dB | slow_hot |
+| Peak S21 less lowest S21, 42 to 62 GHz | 3 dB or less | 1.40 dB | 2.64 dB | slow_hot |
+| Least Rollett K, 1 to 110 GHz | above 1 | 133 | 109 | slow_cold |
+| Greatest abs(Delta), 1 to 110 GHz | below 1 | 0.988 | 0.988 | all |
+| Saturated output power at 52 GHz (transient) | 8 dBm or more | 12.4 dBm | 9.64 dBm | slow_hot |
+| Peak PAE at 52 GHz | 9% or more | 18.6% | 12.5% | slow_hot |
+| Trimmed Iq error against 18 mA, 100 samples | 6% or less | 0.09% (nominal) | 4.22% | fast_hot sample 14 |
+| Iq before trim at mid code, 100 samples | printed | 19.06 mA (nominal) | 17.0 to 21.1 mA | all |
+| Quiescent power after trim | 75 mW or less | 38.8 mW | | tt only |
+| Peak Vce of the output pair at 1.3 V | reported | | 2.67 V | fast_cold |
+| Kicked ringing 1 ns after a kick, common and differential mode | 0.5 or less (own row) | 0.0013 | 0.072 | fast_cold |
+| Trim logic bench failures, Icarus and Verilator; unknowns after reset | 0 | 0; 0 | | |
+
+The model, the OpenROAD flow of the logic, the drawn core and the planted faults are not built yet.
+They and every figure that misses its target are listed in signoff/pending, which CI prints. The
+datasheet is doc/datasheet.rst, the review findings are in doc/design_review.rst and the design
+failures met so far in doc/failures.rst.
 
 ## Sign-off
 
