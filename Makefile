@@ -37,6 +37,7 @@ unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 signoff: logic
+	@echo "---- signoff/pending: open items, each with its reason ----"; cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # ---- the benches at the typical corner --------------------------------------
@@ -45,7 +46,7 @@ typical: logic
 
 # ---- block design benches, five corners, results in build/design -----------
 design:
-	signoff sim benches/design/design.toml $(DESIGN) --corner $(CORNERS) --out build/design
+	signoff sim benches/design/design.toml $(DESIGN) --corner $(CORNERS) --out build/signoff/design
 
 clean:
 	rm -rf build

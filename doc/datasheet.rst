@@ -151,7 +151,7 @@ to RFOUT. It proves nothing about common-mode stability, which the kicked
 transient of the stab bench shows instead (worst ringing after 1 ns: 0.072 of
 the first 0.4 ns, at fast_cold).
 
-.. list-table:: Large signal at 52 GHz, stepped transient, -20 to +2 dBm available
+.. list-table:: Large signal at 52 GHz, stepped transient, -20 to +4 dBm available
    :header-rows: 1
 
    * - Parameter
@@ -169,18 +169,18 @@ the first 0.4 ns, at fast_cold).
      - 17.5
      -
    * - Saturated output power (dBm)
-     - 12.4
-     - 10.8
-     - 9.6
-     - 14.6
-     - 13.6
+     - 13.0
+     - 11.5
+     - 10.6
+     - 14.9
+     - 14.3
      - 8 or more
    * - Peak PAE, both supplies (%)
      - 18.6
      - 15.7
-     - 12.5
+     - 13.1
      - 23.1
-     - 20.4
+     - 20.8
      - 9 or more
    * - Output 1 dB compression (dBm)
      - 2.3
@@ -190,27 +190,35 @@ the first 0.4 ns, at fast_cold).
      - 2.4
      -
    * - Peak Vce of the output pair (V)
-     - 2.05
-     - 1.73
-     - 1.63
-     - 2.67
-     - 2.47
+     - 2.16
+     - 1.81
+     - 1.70
+     - 2.73
+     - 2.57
      - reported
+   * - Least Vce of the output pair at the top step (V)
+     - 0.19
+     - 0.21
+     - 0.26
+     - 0.20
+     - 0.18
+     -
    * - Output pair base current at the top step (uA)
-     - 282
-     - 181
-     - 174
-     - 590
-     - 405
+     - 615
+     - 370
+     - 262
+     - 763
+     - 911
      -
 
 The saturated output power is the greatest output power of the sweep, at
-+2 dBm available, where the gain has compressed by 6.4 to 8.5 dB. The output
++4 dBm available, where the gain has compressed by 6.4 to 9.3 dB. The output
 bases are held by the low-impedance VB_OUT reference, so the collector swing
 above the open-base breakdown is safe. The base current stays positive under
 drive at every corner, so VB_OUT only sources it. At the top step the least
-Vce of the output pair is 0.19 to 0.33 V, below the 0.4 V to which the HBT
-model card is fitted (benches/design/rf_pa.sp).
+Vce of the output pair is 0.18 to 0.26 V, below the 0.4 V to which the HBT
+model card is fitted, so the saturated power leans on the model outside its
+fitted range.
 
 .. list-table:: Bias and trim
    :header-rows: 1
@@ -242,6 +250,12 @@ model card is fitted (benches/design/rf_pa.sp).
 
 The DAC and comparator figures come from benches/design/dac_codes.sp and
 benches/design/cmp_trip.sp at the five corners, without mismatch.
+
+The search logic, trim_ctrl, synthesises to 74 sg13g2 cells (13 flip-flops).
+Through the kit's stock OpenROAD flow (flow/run_flow.sh) it routes with no
+violation, and its worst slack with a 5% derate is 1.04 ns at the slow
+library corner (1.08 V, 125 C) and 0.147 ns at the fast one (1.32 V, -40 C),
+both hold, with TCLK at 10 MHz.
 
 4. Trim procedure
 =================

@@ -39,7 +39,7 @@ run named.
        in series and their loss in parallel; 0.2 ohm and 100 pH supply feeds
        in every bench.
      - pa bench at slow_cold and slow_hot, row psat, with the least collector
-       voltage of the output pair at saturation printed. psat is met at 10.8 dBm (slow_cold) and 9.6 dBm (slow_hot). The least Vce at the top step is 0.19 to 0.33 V, under 0.4 V, and is listed in signoff/pending (budget_vce_least).
+       voltage of the output pair at saturation printed. psat is met at 11.5 dBm (slow_cold) and 10.6 dBm (slow_hot). The least Vce at the top step is 0.21 and 0.26 V there (0.18 to 0.26 V over the five corners), under 0.4 V, and is listed in signoff/pending (budget_vce_least).
    * - R3
      - At 100 ohm the output network absorbs only about 95 fF a collector
        against about 176 fF of array, which droops the top band edge by 5 dB.
@@ -80,7 +80,7 @@ run named.
        of the output's units, near 20 ohm at every code; no feedback
        amplifier is used.
      - Design bench benches/design/bias_zout.sp (VB_OUT impedance from DC to
-       10 GHz at codes 0 and 31). Missed at DC: 22 to 34 ohm at codes 0 and 31, because the plan left out the units' emitter resistance; under 1 ohm above 300 MHz. Listed in signoff/pending (budget_vb_out_impedance). The base current stays positive under drive at every corner (405 uA at fast_hot), so VB_OUT only sources it.
+       10 GHz at codes 0 and 31). Missed at DC: 22 to 34 ohm at codes 0 and 31, because the plan left out the units' emitter resistance; under 1 ohm above 300 MHz. Listed in signoff/pending (budget_vb_out_impedance). The base current stays positive under drive at every corner (911 uA at fast_hot at the top step), so VB_OUT only sources it.
    * - R7
      - The model must rerun its own transistor Psat and every fault reruns its
        row at five corners, so CI overran its aim.
@@ -122,4 +122,49 @@ run named.
 2. Run time
 ===========
 
-RUNTIME_TABLE
+One whole ``.ci/run`` in a fresh clone on this 8-core machine took 16 min 53 s,
+of which ``signoff run`` spent 982 s on its spec check, against the aim of 30
+minutes and the limit of 120. The table below gives the time of each bench's
+runs in that CI run, taken from its run folders with eight runs sharing the
+eight cores. The flow bench was added after that run; alone it takes 1.5
+minutes on two cores.
+
+.. list-table:: Bench time in CI
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes in all
+     - Longest run (s)
+   * - trim (twenty samples at five corners, one plain run)
+     - 101
+     - 52.6
+     - 60
+   * - pa (search, then eight power steps)
+     - 5
+     - 45.0
+     - 683
+   * - stab (search, then two kicks)
+     - 5
+     - 12.9
+     - 167
+   * - whole
+     - 5
+     - 7.8
+     - 112
+   * - sp (search, then three AC sweeps)
+     - 5
+     - 4.0
+     - 53
+   * - logic
+     - 1
+     - 0.2
+     - 12
+   * - Total
+     - 122
+     - 122.5
+     -
+
+The plan budgeted 6 minutes a pa run; the pa runs took 7 to 11 minutes here
+because the phase after the search carries the logic as 74 standard cells at
+transistor level, which the plan had not foreseen.

@@ -16,7 +16,6 @@ bias_trim: bias, DAC and comparator with the output stage
 .param vdd   = 1.2
 .param itrim = 6m
 .csparam itrim = {itrim}
-.temp 27
 
 * ---------------------------------------------------------------------------
 * Supplies, IREF and ITRIM
@@ -309,7 +308,7 @@ while k < 7
   let n80 = (k * tclk + 80n) / 0.1n
   let dec = vcmp[n95] / vddv gt 0.5
   if k < 6
-    if dec != cstat[cc]
+    if dec ne cstat[cc]
       let wrong = wrong + 1
     end
   end

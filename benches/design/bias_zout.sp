@@ -13,7 +13,6 @@ bias_zout: vb_out impedance from DC to 10 GHz at codes 0 and 31
 
 .param vdd  = 1.2
 .param iload = 1m
-.temp 27
 
 * ---------------------------------------------------------------------------
 * Supply and reference

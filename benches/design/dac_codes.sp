@@ -15,7 +15,6 @@ dac_codes: pa_dac currents at all 32 codes, DNL and INL
 .param dwell = 300n
 .param edge  = 100p
 .csparam dwell = {dwell}
-.temp 27
 
 * ---------------------------------------------------------------------------
 * Supply and reference

@@ -37,16 +37,17 @@ for the trim rows. "Worst" is the worst corner or sample.
 | Peak S21 less lowest S21, 42 to 62 GHz | 3 dB or less | 1.40 dB | 2.64 dB | slow_hot |
 | Least Rollett K, 1 to 110 GHz | above 1 | 133 | 109 | slow_cold |
 | Greatest abs(Delta), 1 to 110 GHz | below 1 | 0.988 | 0.988 | all |
-| Saturated output power at 52 GHz (transient) | 8 dBm or more | 12.4 dBm | 9.64 dBm | slow_hot |
-| Peak PAE at 52 GHz | 9% or more | 18.6% | 12.5% | slow_hot |
+| Saturated output power at 52 GHz (transient) | 8 dBm or more | 13.0 dBm | 10.6 dBm | slow_hot |
+| Peak PAE at 52 GHz | 9% or more | 18.6% | 13.1% | slow_hot |
 | Trimmed Iq error against 18 mA, 100 samples | 6% or less | 0.09% (nominal) | 4.22% | fast_hot sample 14 |
 | Iq before trim at mid code, 100 samples | printed | 19.06 mA (nominal) | 17.0 to 21.1 mA | all |
 | Quiescent power after trim | 75 mW or less | 38.8 mW | | tt only |
-| Peak Vce of the output pair at 1.3 V | reported | | 2.67 V | fast_cold |
+| Peak Vce of the output pair at 1.3 V | reported | | 2.73 V | fast_cold |
 | Kicked ringing 1 ns after a kick, common and differential mode | 0.5 or less (own row) | 0.0013 | 0.072 | fast_cold |
 | Trim logic bench failures, Icarus and Verilator; unknowns after reset | 0 | 0; 0 | | |
+| Logic through the stock OpenROAD flow: routing violations; worst slack at the slow and fast library corners, 5% derate | 0; 0 ns or more | 0; 1.04 ns; 0.147 ns | | |
 
-The model, the OpenROAD flow of the logic, the drawn core and the planted faults are not built yet.
+The model, the drawn core and the planted faults are not built yet.
 They and every figure that misses its target are listed in signoff/pending, which CI prints. The
 datasheet is doc/datasheet.rst, the review findings are in doc/design_review.rst and the design
 failures met so far in doc/failures.rst.
@@ -69,6 +70,11 @@ The tests: the Python unit tests, then `signoff run` on every configuration in s
 
     make test
 
+The block design benches of benches/design at the five corners, whose figures are recorded in
+doc/design_benches.rst:
+
+    make design
+
 `.ci/run` installs what the build needs, builds the logic from source and runs `make test`.
 
 ## Layout of the repository
@@ -80,9 +86,10 @@ The table below lists where each part is kept.
 | ip/ | One SPICE subcircuit a block, the top level henspan.sp and the logic's cell ring |
 | rtl/ | trim_ctrl.sv, the search logic |
 | logic/ | Synthesis of the logic to kit cells for DC and AC benches |
+| flow/ | The logic through the kit's stock OpenROAD flow, and its slack per corner |
 | benches/ | The sign-off benches (plain ngspice decks) and the tester harness |
 | benches/design/ | Block design benches without locked rows |
-| henspan/ | Measurement code (S-parameters, K, power, PAE) and the sp bench command |
+| henspan/ | Measurement code (S-parameters, K, power, PAE) and the two-phase bench command |
 | tests/ | Unit tests of the measurement code, and the logic bench |
 | signoff/ | Configuration, locked limits and the pending list |
 | doc/ | Datasheet, design review and failures |
