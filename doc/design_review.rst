@@ -122,12 +122,11 @@ run named.
 2. Run time
 ===========
 
-One whole ``.ci/run`` in a fresh clone on this 8-core machine took 16 min 53 s,
-of which ``signoff run`` spent 982 s on its spec check, against the aim of 30
+One whole ``.ci/run`` in a fresh clone on this 8-core machine took 15 min 14 s,
+of which ``signoff run`` spent 887 s on its spec check, against the aim of 30
 minutes and the limit of 120. The table below gives the time of each bench's
-runs in that CI run, taken from its run folders with eight runs sharing the
-eight cores. The flow bench was added after that run; alone it takes 1.5
-minutes on two cores.
+runs in that CI run, taken from its run folders, with eight runs sharing the
+eight cores.
 
 .. list-table:: Bench time in CI
    :header-rows: 1
@@ -138,33 +137,37 @@ minutes on two cores.
      - Longest run (s)
    * - trim (twenty samples at five corners, one plain run)
      - 101
-     - 52.6
-     - 60
+     - 44.1
+     - 38
    * - pa (search, then eight power steps)
      - 5
-     - 45.0
-     - 683
+     - 40.5
+     - 564
    * - stab (search, then two kicks)
      - 5
-     - 12.9
-     - 167
+     - 13.8
+     - 171
    * - whole
      - 5
-     - 7.8
-     - 112
+     - 6.7
+     - 99
    * - sp (search, then three AC sweeps)
      - 5
-     - 4.0
-     - 53
+     - 3.4
+     - 46
+   * - flow (two cores)
+     - 1
+     - 1.5
+     - 88
    * - logic
      - 1
      - 0.2
-     - 12
+     - 10
    * - Total
-     - 122
-     - 122.5
+     - 123
+     - 110.2
      -
 
-The plan budgeted 6 minutes a pa run; the pa runs took 7 to 11 minutes here
+The plan budgeted 6 minutes a pa run; the pa runs took 7 to 10 minutes here
 because the phase after the search carries the logic as 74 standard cells at
 transistor level, which the plan had not foreseen.
