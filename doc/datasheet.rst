@@ -284,7 +284,9 @@ code nearest to the target instead of the largest code below it.
 
 Every figure in this datasheet comes from the schematic. No block is drawn
 yet, so no row holds after extraction, and the model of the specification is
-not built yet. What is not met or not built is listed in signoff/pending,
+not built yet. Two planted faults (output neutralization tied to its own
+base, and a search without its settling cycle) are caught by the k_min row
+and the logic bench. What is not met or not built is listed in signoff/pending,
 which every CI run prints. The curves below were drawn by doc/plots.py from
 the runs of the same `signoff run`.
 

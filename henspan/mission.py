@@ -31,9 +31,9 @@ from henspan import pa_post, sp_post
 CODE_BITS = 5
 STDCELLS  = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 BENCHES   = {
-    "sp": ("benches/sp_ac.sp", sp_post.measure),
-    "pa": ("benches/pa_rf.sp", pa_post.measure),
-    "stab": ("benches/stab_kick.sp", None),
+    "sp":   ("benches/sp_ac.sp", sp_post.measure, sp_post.UNBOUNDED),
+    "pa":   ("benches/pa_rf.sp", pa_post.measure, "the sweep never compressed by 1 dB"),
+    "stab": ("benches/stab_kick.sp", None, ""),
 }
 
 
@@ -105,7 +105,7 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1 or argv[0] not in BENCHES:
         raise MeasurementError(f"usage: python3 -m henspan.mission {'|'.join(BENCHES)}")
-    body, measure = BENCHES[argv[0]]
+    body, measure, missing = BENCHES[argv[0]]
     root = Path.cwd()
     folder = Path(_environment("SIGNOFF_DIR"))
     vdd = float(_environment("SIGNOFF_VDD"))
@@ -124,7 +124,7 @@ def main(argv=None):
             print(line.strip())
     for name, value in figures.items():
         if value is None:
-            print(f"mission: {name} not printed, the sweep never compressed by 1 dB", file=sys.stderr)
+            print(f"mission: {name} not printed, {missing}", file=sys.stderr)
         else:
             print(f"{name} = {value:.4f}")
 

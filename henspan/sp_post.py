@@ -62,12 +62,22 @@ def read_ports(directory):
 def measure(directory):
     frequency, voltage, current = read_ports(directory)
     differential, common = mixed_mode(frequency, s_matrix(voltage, current))
-    figures = sp_summary(frequency, differential, common)
+    figures = {name: value for name, value in sp_summary(frequency, differential, common).items()
+               if name in FIGURES}
+
+    # A balun that passes no common mode at all leaves the common-mode K
+    # unbounded; it is then left out rather than failing the other figures.
+    if not np.isfinite(figures["k_cm_min"]):
+        figures["k_cm_min"] = None
     return finite({name: figures[name] for name in FIGURES})
 
 
+UNBOUNDED = "the common mode does not reach RFOUT at all, so its K has no bound"
+
+
 def main(argv=None):
-    return run("sp_post", "Print the sp bench's figures.", "sp_port1.txt to sp_port3.txt", measure, argv)
+    return run("sp_post", "Print the sp bench's figures.", "sp_port1.txt to sp_port3.txt", measure, argv,
+               missing=UNBOUNDED)
 
 
 if __name__ == "__main__":

@@ -68,6 +68,26 @@ def test_resistive_three_port(tmp_path, capsys):
     assert printed == pytest.approx(expected_figures(), abs=2e-4)
 
 
+def test_common_mode_cut_off_leaves_out_its_k(tmp_path, capsys):
+    # an ideal balun, written straight as port waves: p3 sees p1 less p2
+    s = np.array([[0, 0, 1], [0, 0, -1], [1, -1, 0]]) / np.sqrt(2)
+    incident = np.eye(3)
+    voltage = (incident + s) * np.sqrt(Z0)
+    current = (incident - s) / np.sqrt(Z0)
+    ones = np.ones(len(FREQUENCY))
+    for excitation in range(3):
+        vectors = {f"v(p{port + 1})": voltage[port, excitation] * ones for port in range(3)}
+        vectors.update({f"i(vp{port + 1})": -current[port, excitation] * ones for port in range(3)})
+        write_wrdata(tmp_path / f"sp_port{excitation + 1}.txt", "frequency", FREQUENCY, vectors)
+
+    status, printed, errors = run_post(tmp_path, capsys)
+
+    assert status == 0
+    assert "k_cm_min" not in printed
+    assert "k_cm_min not printed" in errors
+    assert printed["s21_52_db"] == pytest.approx(0.0, abs=1e-6)
+
+
 SP_DECK = """sp post convention
 .options num_threads=1
 r13 p1 p3 50
