@@ -133,15 +133,20 @@ class SweepSummary:
     am_pm_p1db_deg: float | None    # at the step nearest 1 dB compression, None as for P1dB
 
 
-def compression_point(input_dbm, output_dbm, compression_db=1.0):
-    """Output power where gain first falls compression_db below the lowest step's gain."""
+def _compression(input_dbm, output_dbm, compression_db):
+    """Compression of every step against the lowest, and the first step that reaches compression_db."""
     gain = np.asarray(output_dbm) - np.asarray(input_dbm)
     compression = gain[0] - gain
     beyond = np.nonzero(compression >= compression_db)[0]
-    if beyond.size == 0:
+    return gain, compression, (int(beyond[0]) if beyond.size else None)
+
+
+def compression_point(input_dbm, output_dbm, compression_db=1.0):
+    """Output power where gain first falls compression_db below the lowest step's gain."""
+    gain, compression, step = _compression(input_dbm, output_dbm, compression_db)
+    if step is None:
         return None
 
-    step = beyond[0]
     fraction = (compression_db - compression[step - 1]) / (compression[step] - compression[step - 1])
     input_point = input_dbm[step - 1] + fraction * (input_dbm[step] - input_dbm[step - 1])
     return float(input_point + gain[0] - compression_db)
@@ -149,12 +154,10 @@ def compression_point(input_dbm, output_dbm, compression_db=1.0):
 
 def compression_step(input_dbm, output_dbm, compression_db=1.0):
     """Index of the step nearest compression_db, up to the first step that reaches it."""
-    gain = np.asarray(output_dbm) - np.asarray(input_dbm)
-    compression = gain[0] - gain
-    beyond = np.nonzero(compression >= compression_db)[0]
-    if beyond.size == 0:
+    _, compression, step = _compression(input_dbm, output_dbm, compression_db)
+    if step is None:
         return None
-    return int(np.argmin(abs(compression[:beyond[0] + 1] - compression_db)))
+    return int(np.argmin(abs(compression[:step + 1] - compression_db)))
 
 
 def sweep_summary(input_dbm, output_dbm, dc_power, output_phase_deg, input_phase_deg=0.0):
