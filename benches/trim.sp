@@ -5,6 +5,9 @@ henspan trim search over mismatch, quiescent current before and after
 * The output-stage current is the DC current of the two halves of the output
 * transformer's primary, whose centre tap is the stage's only VCC feed.
 * Iq at mid code is read after reset, before TSTART, with FUSE_VALID low.
+* iq_step_pct is the step in Iq at DONE, where the replica turns off and the
+* DAC's half-LSB cell turns back on at the same edge, so it holds that half
+* LSB (about 1% of Iq at mid codes) besides the replica's own step.
 .param vdd = 1.2
 
 .include ../ip/henspan_lib.sp

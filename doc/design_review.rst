@@ -122,11 +122,11 @@ run named.
 2. Run time
 ===========
 
-One whole ``.ci/run`` in a fresh clone on this 8-core machine took 15 min 14 s,
-of which ``signoff run`` spent 887 s on its spec check, against the aim of 30
-minutes and the limit of 120. The table below gives the time of each bench's
-runs in that CI run, taken from its run folders, with eight runs sharing the
-eight cores.
+One whole ``.ci/run`` in a fresh clone on this 8-core machine took 15 min 32 s,
+of which ``signoff run`` spent 838 s on its spec check and 68 s on its two
+planted faults, against the aim of 30 minutes and the limit of 120. The table
+below gives the time of each bench's runs in that CI run, taken from its run
+folders, with eight runs sharing the eight cores.
 
 .. list-table:: Bench time in CI
    :header-rows: 1
@@ -137,37 +137,37 @@ eight cores.
      - Longest run (s)
    * - trim (twenty samples at five corners, one plain run)
      - 101
-     - 44.1
-     - 38
+     - 42.4
+     - 37
    * - pa (search, then eight power steps)
      - 5
-     - 40.5
-     - 564
+     - 38.8
+     - 563
    * - stab (search, then two kicks)
      - 5
-     - 13.8
-     - 171
+     - 13.2
+     - 169
    * - whole
      - 5
-     - 6.7
-     - 99
+     - 5.7
+     - 77
    * - sp (search, then three AC sweeps)
      - 5
-     - 3.4
-     - 46
+     - 3.0
+     - 42
    * - flow (two cores)
      - 1
      - 1.5
-     - 88
+     - 89
    * - logic
      - 1
      - 0.2
-     - 10
+     - 11
    * - Total
      - 123
-     - 110.2
+     - 104.8
      -
 
-The plan budgeted 6 minutes a pa run; the pa runs took 7 to 10 minutes here
+The plan budgeted 6 minutes a pa run; the pa runs took 7 to 9 minutes here
 because the phase after the search carries the logic as 74 standard cells at
 transistor level, which the plan had not foreseen.

@@ -50,9 +50,8 @@ for the trim rows. "Worst" is the worst corner or sample.
 Two planted faults are caught: output neutralization capacitors tied to their own base
 (tests/faults/neutralization_same_side.patch, fails k_min) and a search without its settling cycle
 (tests/faults/no_settle_cycle.patch, fails the logic bench). The model, the drawn core and the other
-two faults are not built yet.
-They and every figure that misses its target are listed in signoff/pending, which CI prints. The
-datasheet is doc/datasheet.rst, the review findings are in doc/design_review.rst and the design
+two faults are not built yet. They and every figure that misses its target are listed in
+signoff/pending, which CI prints. The datasheet is doc/datasheet.rst, the review findings are in doc/design_review.rst and the design
 failures met so far in doc/failures.rst.
 
 ## Sign-off
