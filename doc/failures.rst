@@ -64,7 +64,8 @@ Cause
   With the tone starting 1.2 us into the run, ngspice could not shorten the
   step far enough (it stopped at 1.25e-21 s, a few units of the time's last
   digit) when the saturated output pair needed it, and aborted with "Timestep
-  too small" at the +2 dBm step, with either integration method.
+  too small" at the +2 dBm step, with either integration method (schematic,
+  pa bench at tt through signoff sim).
 
 Fix
   The pa bench runs in two phases (henspan/mission.py): the search as its own
@@ -78,7 +79,8 @@ Cause
   To read the open-loop replica ratio the tester was to hold ITRIM at VCC
   while a second search held the replica on. At fast_cold that run crawled
   for more than 5 minutes, with a relay of 1 or 20 ohm and with a plain
-  resistor alike, while the same deck without the forcing took 45 s.
+  resistor alike, while the same deck without the forcing took 45 s
+  (schematic, trim bench at fast_cold through signoff sim).
 
 Fix
   None yet. The forcing phase was taken out of the trim bench, and the
@@ -91,7 +93,8 @@ Fix
 Cause
   With each steering switch dumping its current to ground, the dump node
   swung to ground and back on every code change, and a step was still 1.8/8
-  LSB away from its end value 80 ns after the change.
+  LSB away from its end value 80 ns after the change (schematic,
+  benches/design/bias_trim.sp).
 
 Fix
   The dump current goes into four output units, which hold the dump node near
