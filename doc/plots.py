@@ -21,7 +21,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from henspan.pa_post import cut, measure_step, place_windows, read_steps, read_sweep   # noqa: E402
+from henspan.pa_post import sweep                                                      # noqa: E402
 from henspan.power import dbm, pae_percent, watts                                      # noqa: E402
 from henspan.sp_post import read_ports                                                 # noqa: E402
 from henspan.sparam import db, mixed_mode, s_matrix                                    # noqa: E402
@@ -52,16 +52,11 @@ def s21_curves(run, output):
 def power_curves(run, output):
     figure, (power_axis, pae_axis) = plt.subplots(1, 2, figsize=(7, 3.2), dpi=100)
     for corner in CORNERS:
-        folder = run / "spec" / "pa" / corner
-        settings, steps = read_steps(folder)
-        path, time, vectors = read_sweep(folder)
-        ends = place_windows(path, time, settings, steps)
-        inputs, outputs, efficiency = [], [], []
-        for step, end in zip(steps, ends):
-            result = measure_step(f"{path}: step {step.number}:", *cut(time, vectors, end), settings)
-            inputs.append(step.input_dbm)
-            outputs.append(dbm(result.output_power))
-            efficiency.append(pae_percent(result.output_power, watts(step.input_dbm), result.dc_power))
+        steps, results = sweep(run / "spec" / "pa" / corner)
+        inputs = [step.input_dbm for step in steps]
+        outputs = [dbm(result.output_power) for result in results]
+        efficiency = [pae_percent(result.output_power, watts(step.input_dbm), result.dc_power)
+                      for step, result in zip(steps, results)]
         power_axis.plot(inputs, outputs, marker="o", markersize=3, label=corner)
         pae_axis.plot(inputs, efficiency, marker="o", markersize=3, label=corner)
     power_axis.set_xlabel("available input power (dBm)")

@@ -27,12 +27,13 @@ from pathlib import Path
 
 from henspan import MeasurementError
 from henspan import pa_post, sp_post
+from henspan.post import print_figures
 
 CODE_BITS = 5
 STDCELLS  = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 BENCHES   = {
     "sp":   ("benches/sp_ac.sp", sp_post.measure, sp_post.UNBOUNDED),
-    "pa":   ("benches/pa_rf.sp", pa_post.measure, "the sweep never compressed by 1 dB"),
+    "pa":   ("benches/pa_rf.sp", pa_post.measure, pa_post.NOT_COMPRESSED),
     "stab": ("benches/stab_kick.sp", None, ""),
 }
 
@@ -122,11 +123,7 @@ def main(argv=None):
     for line in text.splitlines():
         if re.match(r"^\w+\s*=\s*\S+\s*$", line):
             print(line.strip())
-    for name, value in figures.items():
-        if value is None:
-            print(f"mission: {name} not printed, {missing}", file=sys.stderr)
-        else:
-            print(f"{name} = {value:.4f}")
+    print_figures("mission", figures, missing)
 
 
 if __name__ == "__main__":

@@ -205,7 +205,8 @@ def read_sweep(directory):
     return path, data.scale, data.vectors
 
 
-def measure(directory):
+def sweep(directory):
+    """Every step of the sweep with its measured Result, in time order."""
     settings, steps = read_steps(directory)
     path, time, vectors = read_sweep(directory)
     ends = place_windows(path, time, settings, steps)
@@ -218,7 +219,11 @@ def measure(directory):
             raise MeasurementError(f"{name} output power {result.output_power:g} W exceeds DC "
                                    "plus input power, check the load, source and supply signs")
         results.append(result)
+    return steps, results
 
+
+def measure(directory):
+    steps, results = sweep(directory)
     summary = sweep_summary([step.input_dbm for step in steps],
                             dbm([result.output_power for result in results]),
                             [result.dc_power for result in results],
@@ -233,9 +238,12 @@ def measure(directory):
     return finite(figures)
 
 
+NOT_COMPRESSED = "the gain never fell 1 dB below the lowest step's"
+
+
 def main(argv=None):
     return run("pa_post", "Print the pa bench's figures.", f"{STEPS_FILE} and {SWEEP_FILE}", measure, argv,
-               missing="the gain never fell 1 dB below the lowest step's")
+               missing=NOT_COMPRESSED)
 
 
 if __name__ == "__main__":

@@ -38,9 +38,14 @@ def run(name, description, holding, measure, argv=None, missing=""):
         print(f"{name}: {error}", file=sys.stderr)
         return 1
 
+    print_figures(name, figures, missing)
+    return 0
+
+
+def print_figures(name, figures, missing):
+    """Print "figure = value" lines; a figure of None is only named on stderr, with why (missing)."""
     for figure, value in figures.items():
         if value is None:
             print(f"{name}: {figure} not printed, {missing}", file=sys.stderr)
         else:
             print(f"{figure} = {value:.4f}")
-    return 0

@@ -62,14 +62,14 @@ def read_ports(directory):
 def measure(directory):
     frequency, voltage, current = read_ports(directory)
     differential, common = mixed_mode(frequency, s_matrix(voltage, current))
-    figures = {name: value for name, value in sp_summary(frequency, differential, common).items()
-               if name in FIGURES}
+    summary = sp_summary(frequency, differential, common)
+    figures = {name: summary[name] for name in FIGURES}
 
     # A balun that passes no common mode at all leaves the common-mode K
     # unbounded; it is then left out rather than failing the other figures.
     if not np.isfinite(figures["k_cm_min"]):
         figures["k_cm_min"] = None
-    return finite({name: figures[name] for name in FIGURES})
+    return finite(figures)
 
 
 UNBOUNDED = "the common mode does not reach RFOUT at all, so its K has no bound"
