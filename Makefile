@@ -6,15 +6,19 @@ PDK_ROOT   ?= /opt/pdk
 STDCELL    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY    := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 PYTHON     ?= python3
-CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS    := $(filter-out %.limits.toml %.cells.toml %.corners.toml,$(wildcard signoff/*.toml))
 BENCHES    := whole sp pa trim stab logic
-DESIGN     := rf_sp rf_pa rf_kick rf_rep pa_onet_eff bias_zout bias_trim dac_codes cmp_trip
+DESIGN     := rf_sp rf_pa rf_kick rf_rep pa_onet_eff bias_zout bias_trim dac_codes dac_mono cmp_trip
+SHORTEST   := rf_sp pa_onet_eff bias_zout dac_codes cmp_trip
 CORNERS    := tt,slow_cold,slow_hot,fast_cold,fast_hot
 BUILD      := build/logic
+JOBS       ?= 2
+PYTHON_EXE ?= python3
+DRAWN      := pa_bias pa_dac pa_out
 
-.PHONY: all logic test unit signoff typical design clean
+.PHONY: all logic layout merged snapshot test unit signoff typical design design-crossings trim-iref clean
 
-all: logic
+all: logic layout merged
 
 # ---- trim logic ------------------------------------------------------------
 logic: $(BUILD)/trim_ctrl.vvp $(BUILD)/trim_logic_gates.sp
@@ -30,23 +34,57 @@ $(BUILD)/trim_ctrl.json: rtl/trim_ctrl.sv logic/synth.tcl
 $(BUILD)/trim_logic_gates.sp: $(BUILD)/trim_ctrl.json ip/trim_logic.sp logic/gates_to_spice.py
 	$(PYTHON) logic/gates_to_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice ip/trim_logic.sp $@
 
+# ---- drawn blocks, klayout.db and the kit's PCells ---------------------------
+layout: $(DRAWN:%=build/gds/%.gds)
+
+# The kit's PCell library renames files of its own while it loads, so two
+# layout scripts started together under make -j break each other: flock keeps
+# them one at a time.
+build/gds/%.gds: layout/draw.py layout/kit.py layout/%.py
+	@mkdir -p build/gds
+	flock build/gds/.lock $(PYTHON_EXE) layout/draw.py $* $@
+
+# Magic extracts every finger as a device. The netlists that the benches
+# simulate have parallel fingers merged, which keeps the trim and power runs
+# near their schematic run time. signoff extract stops on an LVS mismatch.
+merged: $(DRAWN:%=build/merged/%.spice)
+
+build/merged/%.spice: build/gds/%.gds layout/merge_fingers.py
+	@mkdir -p build/merged
+	signoff extract -D merged= --out build/signoff/extract-$* signoff/$*.toml $*
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
+
+# Picture of the drawn core for the documents, pa_out above pa_bias and pa_dac.
+snapshot: layout
+	$(PYTHON_EXE) layout/snapshot.py build/gds doc/henspan_core.png
+
 # ---- tests -----------------------------------------------------------------
 test: unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: logic
+signoff: logic layout merged
 	@echo "---- signoff/pending: open items, each with its reason ----"; cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # ---- the benches at the typical corner --------------------------------------
-typical: logic
-	@for bench in $(BENCHES); do signoff sim signoff/henspan.toml $$bench --corner tt || exit 1; done
+typical: logic layout merged
+	signoff sim signoff/henspan.toml $(BENCHES) --corner tt
 
 # ---- block design benches, five corners, results in build/design -----------
 design:
 	signoff sim benches/design/design.toml $(DESIGN) --corner $(CORNERS) --out build/signoff/design
+
+# ---- each block's shortest bench at the four crossings ----------------------
+design-crossings:
+	signoff sim benches/design/crossings.toml $(SHORTEST) -j $(JOBS) --out build/signoff/design-crossings
+
+# ---- trim with the host reference 5% low and high, outside CI -------------------
+# Twenty samples at each corner and IREF, results in build/signoff/trim-iref.
+trim-iref: logic
+	signoff sim signoff/henspan.toml trim --corner slow_cold,fast_hot --at i_ref=47.5u,52.5u \
+		-j $(JOBS) --out build/signoff/trim-iref
 
 clean:
 	rm -rf build

@@ -29,7 +29,7 @@ run named.
        replica built of the output's own units with the same RF-bypassed
        ballast, on only while a search runs.
      - trim bench, twenty samples at five corners, row iq_trimmed; each sample
-       prints its open-loop replica ratio error. Met on the schematic: the worst of 100 samples is 4.22% (fast_hot sample 14). The per-sample open-loop ratio is not printed yet (signoff/pending, trim_replica_ratio); its systematic part is -0.26% to -0.02% (benches/design/rf_rep.sp).
+       prints its open-loop replica ratio error. Met on the schematic: the worst of 100 samples is 4.22% (fast_hot sample 14). Each sample now prints its open-loop ratio error (trim.rep_ratio_err_pct), read in a second ngspice run of the same sample. Over twenty samples at slow_cold and fast_hot (make trim-iref, schematic) it spans -2.9% to +3.2% with a standard deviation of 1.5 to 1.6%, above the plan's 1%; the worst trimmed error there is -3.90% (fast_hot, IREF 52.5 uA, sample 14, whose ratio error is +3.1%). The five-corner run of this bench has not been made on this revision.
    * - R2
      - At 1.1 V the supply feed, winding resistance and ballast leave about
        0.55 V of swing a side, so 100 ohm between the collectors gives only
@@ -58,8 +58,11 @@ run named.
        within -15% and +25%. A 6-bit DAC is not taken because the
        specification fixes 5 bits and 30%.
      - trim bench prints each sample's code and untrimmed factor. The reruns
-       with IREF at 47.5 and 52.5 uA and the model's sweep of the untrimmed
-       factor are not built yet and are listed in signoff/pending.
+       with IREF at 47.5 and 52.5 uA at slow_cold and fast_hot (make
+       trim-iref, twenty samples each, schematic) find codes 6 to 21, so the
+       search never pins, and the worst trimmed error is -3.90%
+       (doc/design_benches.rst, section 8). The model's sweep of the
+       untrimmed factor is not built yet.
    * - R5
      - With FUSE_VALID high and no TSTART after power-up, DONE stays low, so a
        replica enabled by not-DONE would be on with ITRIM open and would pull
@@ -106,7 +109,7 @@ run named.
      - A kicked transient in mission mode, with current pulses in common and
        differential mode at the output and driver bases, whose ringing must
        decay, as a row of the project's own at every corner.
-     - stab bench, row stability_decay of signoff/henspan.toml. Met on the schematic at every corner, worst 0.072 at fast_cold. The common-mode K printed by the sp bench is above 1e20 at every corner, as the case predicted, and gates nothing.
+     - stab bench, row stability_decay of signoff/henspan.toml. The bench kicks one base of each pair, then VCC (the centre taps of the interstage and of the output network) and VB_OUT with slow kicks watched in 1 ns windows, which resolve loops down to 1 GHz. Met at every corner on the extracted core (signoff run), worst 0.0075 at fast_cold; the slow windows' worst is 0.0021 at fast_hot. A first run with the dummy neutralization found a 46 GHz common-mode ring at fast_cold (0.954), mended by 3.3 ohm in the interstage's secondary centre tap (doc/failures.rst note 21). The common-mode K printed by the sp bench is above 2,000 at every corner and gates nothing.
    * - S2
      - The half-LSB search offset had no owner: if no block adds it the
        quantization error runs from -2.7% to 0, and if two blocks add it the
@@ -119,14 +122,141 @@ run named.
      - Design bench benches/design/dac_codes.sp (every code, DNL and the
        half-LSB step); trim bench, row iq_trimmed. pa_dac holds one half-LSB cell that is on only while trim_on is low. The nominal DNL is 0.023 LSB or less and the half-LSB step 0.500 LSB at every corner; with 0.2 LSB of DNL the budget is 5.9%. iq_trimmed is met.
 
-2. Run time
+2. Review of the first build
+============================
+
+The built circuit was reviewed as netlists and waveforms, and four crossings
+of the specification's ranges were run with the project's own benches
+(schematic). The table below gives each finding with its fix and the run
+that covers it.
+
+.. list-table:: Findings on the first build
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run, result
+   * - B1
+     - ff MOS, bcs HBT, wcs res and cap, 1.3 V, 0 C: K = -1.93 at 85 GHz
+       with abs(S22) = 1.07 and 7.94 dB of flatness. The MIM neutralization
+       follows the cap corner and Cbc the HBT corner.
+     - high
+     - Scaling the output pair's MIM by 1/1.26 restored K to 45, which
+       confirmed the cause. Both pairs are now neutralized by dummy npn13G2
+       units with their emitter on their base, one a unit, whose junction
+       tracks the biased unit's feedback capacitance within 1% at every
+       corner (doc/failures.rst note 17).
+     - sp and stab at the crossing fast_hbt_slow_passives, rows of
+       signoff/crossings.toml. K is 365, flatness 1.61 dB (schematic,
+       signoff sim).
+   * - B2
+     - ss MOS, wcs HBT, bcs res and cap, 1.1 V, 85 C: S21 at 62 GHz is
+       10.03 dB and flatness 4.24 dB.
+     - high
+     - The tracking neutralization, and broader networks (R1, L3 with 300
+       ohm across it, C3), note 18.
+     - sp at slow_hbt_fast_passives: S21 at 62 GHz 12.37 dB, flatness
+       2.69 dB (schematic, signoff sim).
+   * - B3
+     - A 64-unit array with a 1 pF MIM a unit spreads over 200 um or more,
+       and Magic extracts no inductance.
+     - high
+     - Pair cells with a 0.5 pF bypass between the two emitters (a quarter of
+       the MIM area), a planned array of 352 by 44 um, and an estimate of
+       16 pH a side at the collectors and 7.5 pH at the bases, lumped at
+       pa_out's boundary in ip/henspan.sp, taken into the windings of the
+       networks (note 19).
+     - With the planned estimate every sp row held at the five corners and
+       four crossings on the schematic (least S21 12.37 dB, worst flatness
+       2.69 dB). The drawn array came out 124 um tall, with 33.5 pH a side
+       at the collectors and 89 to 118 fF of wiring on each base and
+       collector, and on its extracted netlist S21 at 62 GHz is -0.54 dB at
+       slow_hot after three attempts (note 22). Listed in signoff/pending
+       (pa_out_floorplan and the rows it misses).
+   * - B4
+     - 42.5 fF across a 200 um crossing with 20 to 50 pH in series
+       resonates inside the K sweep.
+     - high
+     - The neutralization is one dummy in each pair cell, between that
+       cell's collector and the opposite base, so each loop is local.
+     - sp and stab at fast_hbt_slow_passives (above). In the drawn array
+       each dummy sits 7.6 um below its own active, inside the cell
+       (doc/layout.rst section 4), so the loop spans a few um. On the
+       extracted core K is 287 and the kicked ringing 0.0033 there.
+   * - B5
+     - Extracted finger by finger, pa_dac holds about 2,550 fingers and
+       could multiply the trim and pa run times.
+     - high
+     - The extracted netlists of pa_bias and pa_dac have their parallel
+       fingers merged (layout/merge_fingers.py, make merged): 3,398 MOS
+       fingers of pa_dac become 32 devices. pa_out extracts as 128 npn13G2,
+       64 rppd, 32 cap_cmim and 43 MOS fingers (4 after merging). The pa
+       bench's mission phase carries the logic's pin buffers rather than its
+       74 cells at transistor level, which took four fifths of its run.
+     - Trim at slow_cold took 78 s on the merged netlist and did not finish
+       in 5 minutes on the raw one. With all three blocks extracted, a trim
+       sample takes at most 58 s and a pa run at most 4.5 minutes (section
+       3).
+   * - B6
+     - 6 mA of replica current through a ground return shared with the
+       array moves Iq by about 1.8%.
+     - medium
+     - The replica cells return on a strap of their own (port vee_rep),
+       which meets the output cells' strap (port vee) only at the ground
+       pin. Both straps and 5 mohm of shared pin metal are estimated in
+       ip/henspan.sp, so every bench carries them, the trim bench too. The
+       replica's strap is a third as wide, so both drop 0.24 mV.
+     - Trim bench at fast_cold, twenty samples (signoff sim, schematic
+       pa_out): worst trimmed error 3.16%, Iq at mid code equal in both
+       runs within 0.0102%.
+   * - B7
+     - The replica ratio can't be read during the search.
+     - medium
+     - A second run of the same sample holds ITRIM at the output's
+       collector voltage (benches/trim_ratio.sp), checked by equal Iq at
+       mid code within 0.1%.
+     - Trim bench, rep_ratio_err_pct and iq_mid_diff_pct. The two runs
+       agree within 0.007 to 0.024% (make trim-iref).
+   * - B8
+     - A crossings configuration could judge a netlist that no longer
+       exists.
+     - medium
+     - signoff/henspan.cells.toml holds the cells, layout keys, spice
+       options and the sp and stab benches, and both configurations include
+       it. The bus estimate is in ip/henspan.sp, which every bench includes.
+     - signoff run on both configurations in CI.
+   * - B9
+     - AM-PM was read at the power step nearest 1 dB compression.
+     - medium
+     - AM-PM is interpolated between the same two steps as P1dB.
+     - tests/test_power.py, with a case whose nearest step is the first.
+   * - B10
+     - HICUM's NaN message; stab kicks at the bases only with 0.4 ns
+       windows; P1dB 10.7 dB under Psat; abs(Delta) at 1 GHz.
+     - low
+     - The message comes from the solver's path to the operating point of
+       the VBIC model with self-heating, and the point is sound (note 10).
+       The stab bench kicks VCC and VB_OUT too, in 1 ns windows. The output
+       stage compresses first, because its bypassed ballast self-biases
+       (doc/design_benches.rst). The datasheet states where abs(Delta)
+       peaks.
+     - stab bench at five corners, worst 0.0075 (fast_cold, extracted core); rf_pa at tt.
+
+3. Run time
 ===========
 
-One whole ``.ci/run`` in a fresh clone on this 8-core machine took 15 min 32 s,
-of which ``signoff run`` spent 838 s on its spec check and 68 s on its two
-planted faults, against the aim of 30 minutes and the limit of 120. The table
-below gives the time of each bench's runs in that CI run, taken from its run
-folders, with eight runs sharing the eight cores.
+One whole ``.ci/run`` in a fresh clone of this revision, with an empty HOME,
+on this 8-core machine took 26 min 2 s and 135.6 CPU-minutes (8,085 s user
+and 53 s system, /usr/bin/time around .ci/run), against the aim of 30
+minutes and the 200 CPU-minutes that keep it within 120 minutes on two
+cores. ``signoff run`` spent 489 s on the spec check of crossings.toml, 893 s
+on that of henspan.toml and 93 s on its two planted faults, and about a
+minute on pa_bias, pa_dac and pa_out together. The table below gives the
+time of each bench's runs in that CI run, taken from the first and last
+files of its run folders, with eight runs sharing the eight cores.
 
 .. list-table:: Bench time in CI
    :header-rows: 1
@@ -137,37 +267,50 @@ folders, with eight runs sharing the eight cores.
      - Longest run (s)
    * - trim (twenty samples at five corners, one plain run)
      - 101
-     - 42.4
-     - 37
+     - 67.9
+     - 65
+   * - stab at the four crossings
+     - 4
+     - 13.4
+     - 479
    * - pa (search, then eight power steps)
      - 5
-     - 38.8
-     - 563
-   * - stab (search, then two kicks)
-     - 5
-     - 13.2
-     - 169
+     - 12.3
+     - 209
    * - whole
      - 5
-     - 5.7
-     - 77
+     - 11.6
+     - 234
+   * - stab (search, then two kicks)
+     - 5
+     - 10.7
+     - 147
+   * - sp at the four crossings
+     - 4
+     - 6.6
+     - 252
    * - sp (search, then three AC sweeps)
      - 5
-     - 3.0
-     - 42
+     - 4.7
+     - 75
    * - flow (two cores)
      - 1
      - 1.5
-     - 89
+     - 90
    * - logic
      - 1
      - 0.2
-     - 11
+     - 12
    * - Total
-     - 123
-     - 104.8
+     - 131
+     - 128.9
      -
 
-The plan budgeted 6 minutes a pa run; the pa runs took 7 to 9 minutes here
-because the phase after the search carries the logic as 74 standard cells at
-transistor level, which the plan had not foreseen.
+The pa runs took 7 to 9 minutes in the first build, because the mission
+phase carried the logic as 74 standard cells at transistor level. pa now
+carries only the logic's pin buffers there (benches/logic_pins.sp), while sp
+and stab keep the synthesised cells and so still show at every corner that
+they hold the fused code. The search phase at the crossing with slow
+transistors and fast passives takes about 5 minutes, five times the others,
+and the kit's resistor models print several hundred vmax warnings there; the
+cause was not found.

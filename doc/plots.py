@@ -6,9 +6,10 @@
 
     python3 doc/plots.py [RUN]
 
-RUN is the output folder of the run (default build/signoff/henspan). The
-PNG files are written to doc/ and are committed with this script; every
-figure is from the schematic. Needs matplotlib, which the tests do not.
+RUN is the output folder of the run (default build/signoff/henspan), holding
+spec/sp and spec/pa. The PNG files are written to doc/ and are committed with
+this script; the titles say extracted core, as the benches simulate pa_out,
+pa_bias and pa_dac extracted. Needs matplotlib, which the tests do not.
 """
 
 import sys
@@ -42,7 +43,7 @@ def s21_curves(run, output):
     axis.set_ylim(-20, 25)
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("S21, differential in (dB)")
-    axis.set_title("Small-signal gain, schematic, five corners")
+    axis.set_title("Small-signal gain, extracted core, five corners")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=7, ncol=3)
     figure.tight_layout()
@@ -66,7 +67,7 @@ def power_curves(run, output):
     for axis in (power_axis, pae_axis):
         axis.grid(True, linewidth=0.3)
     pae_axis.legend(fontsize=7)
-    figure.suptitle("52 GHz power sweep, schematic, five corners", fontsize=10)
+    figure.suptitle("52 GHz power sweep, extracted core, five corners", fontsize=10)
     figure.tight_layout()
     figure.savefig(output)
 

@@ -12,11 +12,14 @@ Phase one is the trim search at the corner, a transient of benches/search.sp
 with the RTL in d_cosim and the tester of benches/harness.sp. Phase two runs
 benches/BENCH_*.sp in mission mode, with the code found on FUSE and FUSE_VALID
 high (benches/mission.sp), in a fresh ngspice run. There the logic is its
-synthesised netlist of kit cells, because d_cosim holds its outputs at zero
-at an operating point and Icarus cannot run a second analysis. Phase two of pa
-also starts its RF at time zero rather than after 1.2 us of search, where
-ngspice cannot shorten the time step far enough to follow the saturated
-output pair.
+synthesised netlist of kit cells in sp and stab, because d_cosim holds its
+outputs at zero at an operating point and Icarus cannot run a second
+analysis. pa carries only the logic's pin buffers (benches/logic_pins.sp):
+the 74 cells at transistor level took four fifths of its run time, and sp and
+stab already show at every corner that the synthesised logic holds the fused
+code. Phase two of pa also starts its RF at time zero rather than after 1.2 us
+of search, where ngspice cannot shorten the time step far enough to follow
+the saturated output pair.
 """
 
 import os
@@ -31,27 +34,30 @@ from henspan.post import print_figures
 
 CODE_BITS = 5
 STDCELLS  = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+GATES     = "build/logic/trim_logic_gates.sp"
+PINS      = "benches/logic_pins.sp"
 BENCHES   = {
-    "sp":   ("benches/sp_ac.sp", sp_post.measure, sp_post.UNBOUNDED),
-    "pa":   ("benches/pa_rf.sp", pa_post.measure, pa_post.NOT_COMPRESSED),
-    "stab": ("benches/stab_kick.sp", None, ""),
+    "sp":   ("benches/sp_ac.sp", sp_post.measure, sp_post.UNBOUNDED, GATES),
+    "pa":   ("benches/pa_rf.sp", pa_post.measure, pa_post.NOT_COMPRESSED, PINS),
+    "stab": ("benches/stab_kick.sp", None, "", GATES),
 }
 
 
-def _environment(name):
+def environment(name):
     value = os.environ.get(name)
     if not value:
         raise MeasurementError(f"{name} is not set; this command is run by signoff")
     return value
 
 
-def _deck(title, root, logic, parts, parameters=()):
+def deck_text(title, root, logic, parts, parameters=()):
     lines = [f"* {title}",
-             f".include {_environment('SIGNOFF_HEADER')}",
-             f".include {_environment('SIGNOFF_NETLIST')}",
-             f".include {_environment('PDK_ROOT')}/{STDCELLS}",
-             f".include {logic}",
-             f".include {root}/ip/henspan.sp"]
+             f".include {environment('SIGNOFF_HEADER')}",
+             f".include {environment('SIGNOFF_NETLIST')}",
+             f".include {environment('PDK_ROOT')}/{STDCELLS}"]
+    if logic is not None:
+        lines.append(f".include {logic}")
+    lines.append(f".include {root}/ip/henspan.sp")
     lines += [f".param {name} = {value}" for name, value in parameters]
     lines += [f".include {root}/{part}" for part in parts]
     return "\n".join(lines + [".end"]) + "\n"
@@ -85,8 +91,8 @@ def code_from_log(text, vdd):
     return code
 
 
-def search(root, folder, vdd):
-    """Phase one: the code that the search finds at this corner and sample."""
+def cosim_logic(root, folder):
+    """The logic with its RTL in d_cosim, written into the run folder."""
     # ngspice lowers the case of sim_args, so d_cosim gets a link in the run folder
     link = folder / "trim_ctrl.vvp"
     link.unlink(missing_ok=True)
@@ -95,10 +101,14 @@ def search(root, folder, vdd):
     if "$ROOT/build/logic/trim_ctrl.vvp" not in logic:
         raise MeasurementError("ip/trim_logic.sp no longer names $ROOT/build/logic/trim_ctrl.vvp")
     (folder / "trim_logic.sp").write_text(logic.replace("$ROOT/build/logic/trim_ctrl.vvp", "./trim_ctrl.vvp"))
+    return folder / "trim_logic.sp"
 
+
+def search(root, folder, vdd):
+    """Phase one: the code that the search finds at this corner and sample."""
     deck = folder / "search.sp"
-    deck.write_text(_deck("trim search", root, folder / "trim_logic.sp",
-                          ["benches/harness.sp", "benches/search.sp"]))
+    deck.write_text(deck_text("trim search", root, cosim_logic(root, folder),
+                              ["benches/harness.sp", "benches/search.sp"]))
     return code_from_log(run_ngspice(deck, folder / "search.log"), vdd)
 
 
@@ -106,16 +116,16 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1 or argv[0] not in BENCHES:
         raise MeasurementError(f"usage: python3 -m henspan.mission {'|'.join(BENCHES)}")
-    body, measure, missing = BENCHES[argv[0]]
+    body, measure, missing, logic = BENCHES[argv[0]]
     root = Path.cwd()
-    folder = Path(_environment("SIGNOFF_DIR"))
-    vdd = float(_environment("SIGNOFF_VDD"))
+    folder = Path(environment("SIGNOFF_DIR"))
+    vdd = float(environment("SIGNOFF_VDD"))
 
     code = search(root, folder, vdd)
 
     deck = folder / "mission.sp"
-    deck.write_text(_deck(f"{argv[0]} in mission mode", root, root / "build/logic/trim_logic_gates.sp",
-                          ["benches/mission.sp", body], [("code", code)]))
+    deck.write_text(deck_text(f"{argv[0]} in mission mode", root, root / logic,
+                              ["benches/mission.sp", body], [("code", code)]))
     text = run_ngspice(deck, folder / "mission.log")
 
     figures = measure(folder) if measure else {}

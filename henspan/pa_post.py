@@ -40,9 +40,9 @@ origin. The sweep is written once by
 with no time step inside a window longer than a twentieth of a period. VVCC and
 VVDD are placed with + towards the macro, so the current into each supply pin
 is -i(vvcc) or -i(vvdd). Input power is the available power and PAE counts both
-supplies. AM-PM is the output phase against the lowest step's, taken at the
-step whose compression is nearest 1 dB among those up to the first that
-reaches it.
+supplies. AM-PM is the output phase against the lowest step's, interpolated
+at 1 dB compression between the same two steps, and in the same proportion,
+as P1dB.
 
 The figures are printed as "name = value" only once every one is computed. Any
 fault in the input gives a message on stderr and a non-zero exit. A sweep that

@@ -130,7 +130,7 @@ class SweepSummary:
     p1db_dbm:       float | None    # output referred, None when never reached
     gain_small_db:  float           # at the lowest input power
     am_pm_deg:      np.ndarray      # per step in rising input power, from the lowest
-    am_pm_p1db_deg: float | None    # at the step nearest 1 dB compression, None as for P1dB
+    am_pm_p1db_deg: float | None    # at 1 dB compression, None as for P1dB
 
 
 def _compression(input_dbm, output_dbm, compression_db):
@@ -141,23 +141,30 @@ def _compression(input_dbm, output_dbm, compression_db):
     return gain, compression, (int(beyond[0]) if beyond.size else None)
 
 
-def compression_point(input_dbm, output_dbm, compression_db=1.0):
-    """Output power where gain first falls compression_db below the lowest step's gain."""
-    gain, compression, step = _compression(input_dbm, output_dbm, compression_db)
-    if step is None:
-        return None
-
-    fraction = (compression_db - compression[step - 1]) / (compression[step] - compression[step - 1])
-    input_point = input_dbm[step - 1] + fraction * (input_dbm[step] - input_dbm[step - 1])
-    return float(input_point + gain[0] - compression_db)
-
-
-def compression_step(input_dbm, output_dbm, compression_db=1.0):
-    """Index of the step nearest compression_db, up to the first step that reaches it."""
+def _compression_fraction(input_dbm, output_dbm, compression_db):
+    """The first step that reaches compression_db, and where between it and the one below."""
     _, compression, step = _compression(input_dbm, output_dbm, compression_db)
     if step is None:
+        return None, None
+    return step, (compression_db - compression[step - 1]) / (compression[step] - compression[step - 1])
+
+
+def compression_point(input_dbm, output_dbm, compression_db=1.0):
+    """Output power where gain first falls compression_db below the lowest step's gain."""
+    step, fraction = _compression_fraction(input_dbm, output_dbm, compression_db)
+    if step is None:
         return None
-    return int(np.argmin(abs(compression[:step + 1] - compression_db)))
+    gain_small = output_dbm[0] - input_dbm[0]
+    input_point = input_dbm[step - 1] + fraction * (input_dbm[step] - input_dbm[step - 1])
+    return float(input_point + gain_small - compression_db)
+
+
+def at_compression(input_dbm, output_dbm, values, compression_db=1.0):
+    """A per-step value interpolated, as P1dB is, at the input power of compression_db."""
+    step, fraction = _compression_fraction(input_dbm, output_dbm, compression_db)
+    if step is None:
+        return None
+    return float(values[step - 1] + fraction * (values[step] - values[step - 1]))
 
 
 def sweep_summary(input_dbm, output_dbm, dc_power, output_phase_deg, input_phase_deg=0.0):
@@ -172,11 +179,12 @@ def sweep_summary(input_dbm, output_dbm, dc_power, output_phase_deg, input_phase
         np.asarray(column, dtype=float)[order] for column in columns)
     if np.any(np.diff(input_dbm) <= 0):
         raise MeasurementError("two steps share one input power")
+    if not all(np.isfinite(column).all() for column in (input_dbm, output_dbm, dc_power, output_phase, input_phase)):
+        raise MeasurementError("a power sweep holds a value that is not finite")
 
     pae = pae_percent(watts(output_dbm), watts(input_dbm), dc_power)
     phase = np.unwrap(np.radians(output_phase - input_phase))
     am_pm = np.degrees(phase - phase[0])
-    near = compression_step(input_dbm, output_dbm)
 
     return SweepSummary(
         psat_dbm=float(output_dbm.max()),
@@ -184,5 +192,5 @@ def sweep_summary(input_dbm, output_dbm, dc_power, output_phase_deg, input_phase
         p1db_dbm=compression_point(input_dbm, output_dbm),
         gain_small_db=float(output_dbm[0] - input_dbm[0]),
         am_pm_deg=am_pm,
-        am_pm_p1db_deg=None if near is None else float(am_pm[near]),
+        am_pm_p1db_deg=at_compression(input_dbm, output_dbm, am_pm),
     )

@@ -11,6 +11,11 @@
 * driver side up by t = ((L1 + L2a)/L1)^2 = 1.6 (equation 7).
 * The printed L2s of equation 7 does not reproduce the prototype. The exact
 * T-network value L2s = L2b - sqrt(t) L2a is used instead.
+* The drawn output array's base wiring (doc/layout.rst, section 4) raises C3
+* to about 154 fF differential, so the whole stage is scaled by a = 1.45:
+* every inductance, R1 and the Q resistors by 1/a, C1 by a, and the driver by
+* 12/8 units a side (pa_drv), which keeps the stage's Q and gain. Values in
+* the comments below are the prototype's, before scaling.
 
 .subckt pa_ist pri_p pri_n sec_p sec_n vcc vb_out gnd
 
@@ -19,19 +24,26 @@
 * k = L1/(L1 + L2a), equation 7. Each winding is two centre-tapped halves,
 * coupled 0.4 to each other and 0.553 to each half of the other winding.
 * Rdc is TopMetal2 at 2 ohm per nH; Rp sets Q = 12 at 52 GHz.
-rpadc   pri_p   pa_i    0.237
-lpa     pa_i    vcc     84.64p
-rpap    pa_i    vcc     501.4
-rpbdc   vcc     pb_i    0.237
-lpb     pb_i    pri_n   84.64p
-rpbp    pb_i    pri_n   501.4
+rpadc   pri_p   pa_i    0.163
+lpa     pa_i    vcc     58.37p
+rpap    pa_i    vcc     345.8
+rpbdc   vcc     pb_i    0.163
+lpb     pb_i    pri_n   58.37p
+rpbp    pb_i    pri_n   345.8
 
-rsadc   sp      sa_i    0.237
-lsa     sa_i    vb_out  84.64p
-rsap    sa_i    vb_out  501.4
-rsbdc   vb_out  sb_i    0.237
-lsb     sb_i    sn      84.64p
-rsbp    sb_i    sn      501.4
+rsadc   sec_p   sa_i    0.163
+lsa     sa_i    sct     58.37p
+rsap    sa_i    sct     345.8
+rsbdc   sct     sb_i    0.163
+lsb     sb_i    sec_n   58.37p
+rsbp    sb_i    sec_n   345.8
+
+* Secondary centre tap to VB_OUT through 3.3 ohm, which only common-mode
+* current crosses. Without it the output pair's common mode rang at 46 GHz
+* at fast_cold and did not decay (its cross-coupled dummies double Cbc for the
+* common mode). 3.3 ohm also drops the array's base current by about what the
+* replica switch drops for the replica's third.
+xct     sct     vb_out  gnd  rsil  w=8u  l=2.5u
 
 kpp     lpa  lpb  0.4
 kss     lsa  lsb  0.4
@@ -40,30 +52,34 @@ kab2    lpa  lsb  0.5534
 kab3    lpb  lsa  0.5534
 kab4    lpb  lsb  0.5534
 
-* --- series inductor L2s = L2b - sqrt(t) L2a = 24.3 pH, half in each leg -----
+* --- series inductor L2s -------------------------------------------------------
 
-r2pdc   sp      l2p_i   0.024
-l2p     l2p_i   sec_p   12.14p
-r2pp    l2p_i   sec_p   51.36
-r2ndc   sn      l2n_i   0.024
-l2n     l2n_i   sec_n   12.14p
-r2np    l2n_i   sec_n   51.36
+* L2s = L2b - sqrt(t) L2a is 8.37 pH a leg here. The drawn output array's base
+* bus carries 12 pH a side (henspan.sp), more than that, so L2s is left out
+* and the secondary's ends are the network's output.
 
-* --- L3 = 123.4 pH across the output bases -----------------------------------
+* --- L3 across the output bases -----------------------------------------------
 
-r3dc    sec_p   l3_i    0.247
-l3      l3_i    sec_n   123.4p
-r3p     l3_i    sec_n   522.3
+* 110 pH before scaling rather than the prototype's 123.4 pH, and a 300 ohm
+* damping resistor, so that the band edges hold when the HBT corner moves Cin
+* by 12%.
+r3dc    sec_p   l3_i    0.152
+l3      l3_i    sec_n   75.86p
+r3p     l3_i    sec_n   321.1
+xr3x    sec_p   sec_n   gnd  rppd  w=2.9u  l=2u
 
 * --- driver-side resonator ----------------------------------------------------
 
-* R1 t = 72 ohm with the winding losses; 2 x 40 ohm to the centre tap.
+* R1 t with the winding losses; 2 x 55 ohm to the centre tap before scaling
+* (2 x 38 ohm here), above the prototype's 2 x 40 ohm, which lost the low band
+* edge at the fast corners.
 * rppd rather than rsil, whose 3100 ppm/K tilts the response at the hot corners.
-xr1p    pri_p  vcc    gnd  rppd      w=5u     l=0.5u
-xr1n    pri_n  vcc    gnd  rppd      w=5u     l=0.5u
+xr1p    pri_p  vcc    gnd  rppd      w=5.075u   l=0.5u
+xr1n    pri_n  vcc    gnd  rppd      w=5.075u   l=0.5u
 
-* Ca tops the driver's 27 fF up to C1/t = 55.2 fF differential
-xca     pri_p  pri_n       cap_cmim  w=4.28u  l=4.28u
+* Ca tops the 12-unit driver's 40 fF and its neutralization dummies' 6 fF
+* (collector to substrate, differential) up to a C1/t = 80 fF differential
+xca     pri_p  pri_n       cap_cmim  w=4.65u  l=4.65u
 
 * --- centre-tap snubbers -------------------------------------------------------
 

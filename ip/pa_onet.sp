@@ -15,23 +15,28 @@
 
 * --- transformer, Lp = Ls = 120.8 pH, k = 0.606 (equation 6) ----------------
 
-* Centre-tapped primary in two halves coupled 0.4, each coupled 0.507 to
-* the secondary. Rdc is TopMetal2 at 2 ohm per nH; Rp sets Q = 12 at 52 GHz.
-rpadc   col_p   pa_i    0.121
-lpa     pa_i    vcc     43.16p
-rpap    pa_i    vcc     255.7
-rpbdc   vcc     pb_i    0.121
-lpb     pb_i    col_n   43.16p
-rpbp    pb_i    col_n   255.7
+* Centre-tapped primary in two halves of 43.16 pH coupled 0.4, each coupled
+* 0.507 to the secondary. The planned output array's collector bus carried
+* 16 pH a side, so each half is drawn at 27.16 pH with the same mutual
+* inductances. The drawn array's bus carries 33.5 pH (henspan.sp), 17.5 pH
+* more than that, which these halves are too small to give up while keeping
+* their coupling (doc/failures.rst, note 22). Rdc is TopMetal2 at 2 ohm
+* per nH; Rp sets Q = 12 at 52 GHz.
+rpadc   col_p   pa_i    0.076
+lpa     pa_i    vcc     27.16p
+rpap    pa_i    vcc     160.9
+rpbdc   vcc     pb_i    0.076
+lpb     pb_i    col_n   27.16p
+rpbp    pb_i    col_n   160.9
 
 * secondary grounded at one end, the balun to single-ended RFOUT
 rsdc    sec     s_i     0.242
 ls      s_i     gnd     120.8p
 rsp     s_i     gnd     511.3
 
-kpp     lpa  lpb  0.4
-kps1    lpa  ls   0.5072
-kps2    lpb  ls   0.5072
+kpp     lpa  lpb  0.6356
+kps1    lpa  ls   0.6394
+kps2    lpb  ls   0.6394
 
 * --- series inductor L2s = 29.3 pH (equation 6) -------------------------------
 
@@ -41,12 +46,11 @@ r2p     l2_i    rfout   123.9
 
 * --- resonator capacitors -------------------------------------------------------
 
-* C1 top-up, 11.6 fF differential over the output pair's 69 fF. With it each
-* collector carries 161 fF, against 200 fF allowed.
-xc1     col_p   col_n  cap_cmim    w=2.72u  l=2.72u
+* No C1 top-up: the neutralization dummies' collector-to-substrate capacitance
+* (24 fF a collector) takes its place, for 162 fF a collector against 200 fF.
 
-* C3 = 40 fF pad + 31.6 fF
-xc3     rfout   gnd    cap_cmim    w=4.54u  l=4.54u
+* C3 = 40 fF pad + 37 fF, above the prototype's 31.6 fF to flatten the top edge
+xc3     rfout   gnd    cap_cmim    w=4.9u   l=4.9u
 xpad    rfout   gnd    cparasitic  c=40f
 
 * --- centre-tap snubber, 3 ohm and 2 pF ----------------------------------------

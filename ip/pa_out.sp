@@ -2,95 +2,70 @@
 * pa_out.sp  class-AB output pair with neutralization and trim replica
 *******************************************************************************
 
-* Output unit: npn13G2 Nx=1 with its own rppd ballast, 99.6 ohm or 39 mV at
-* 0.39 mA. The 1 pF bypass is larger than the band alone needs. A capacitively
-* degenerated unit shows a negative input resistance below the band, and 1 pF
-* keeps that region below 16 GHz, where the interstage presents no resonance.
-.subckt pa_out_unit c b gnd
-xq      c  b    e    gnd  npn13G2   Nx=1
-xre     e  gnd  gnd       rppd      w=2u   l=0.5u
-xce     e  gnd            cap_cmim  w=26u  l=26u
-.ends pa_out_unit
+* Output pair cell: one p and one n npn13G2 Nx=1, each with its own rppd
+* ballast (99.6 ohm, 39 mV at 0.39 mA), and the two dummies that neutralize
+* them. The 0.5 pF bypass sits between the two emitters, where the
+* differential signal sees it as 1 pF to ground on each, in a quarter of the
+* area of two grounded 1 pF caps. A bypass much under 1 pF a unit gives a
+* negative input resistance below the band, which the interstage turned into
+* a peak near 30 GHz. The common mode sees the bare ballast.
+* Each dummy has its emitter on its base, so only its base-collector junction
+* acts, and it tracks Cbc over the HBT corners to 1% (MIM did not, and
+* over-neutralized the pair at ff with bcs HBT and wcs capacitors).
+.subckt pa_out_pair cp cn bp bn vee gnd
+xqp     cp   bp   ep   gnd  npn13G2   Nx=1
+xqn     cn   bn   en   gnd  npn13G2   Nx=1
+xrp     ep   vee  gnd       rppd      w=2u      l=0.5u
+xrn     en   vee  gnd       rppd      w=2u      l=0.5u
+xce     ep   en             cap_cmim  w=18.26u  l=18.26u
+xkp     cp   bn   bn   gnd  npn13G2   Nx=1
+xkn     cn   bp   bp   gnd  npn13G2   Nx=1
+.ends pa_out_pair
 
 
-.subckt pa_out base_p base_n col_p col_n vb_out rep rep_on vdd gnd
+.subckt pa_out base_p base_n col_p col_n vb_out rep rep_on vdd gnd vee vee_rep
 
-* --- output pair, 24 units a side, 18 mA quiescent ----------------------------
+* --- output pair, 24 cells, 18 mA quiescent ---------------------------------
 
-xp00    col_p  base_p  gnd  pa_out_unit
-xp01    col_p  base_p  gnd  pa_out_unit
-xp02    col_p  base_p  gnd  pa_out_unit
-xp03    col_p  base_p  gnd  pa_out_unit
-xp04    col_p  base_p  gnd  pa_out_unit
-xp05    col_p  base_p  gnd  pa_out_unit
-xp06    col_p  base_p  gnd  pa_out_unit
-xp07    col_p  base_p  gnd  pa_out_unit
-xp08    col_p  base_p  gnd  pa_out_unit
-xp09    col_p  base_p  gnd  pa_out_unit
-xp10    col_p  base_p  gnd  pa_out_unit
-xp11    col_p  base_p  gnd  pa_out_unit
-xp12    col_p  base_p  gnd  pa_out_unit
-xp13    col_p  base_p  gnd  pa_out_unit
-xp14    col_p  base_p  gnd  pa_out_unit
-xp15    col_p  base_p  gnd  pa_out_unit
-xp16    col_p  base_p  gnd  pa_out_unit
-xp17    col_p  base_p  gnd  pa_out_unit
-xp18    col_p  base_p  gnd  pa_out_unit
-xp19    col_p  base_p  gnd  pa_out_unit
-xp20    col_p  base_p  gnd  pa_out_unit
-xp21    col_p  base_p  gnd  pa_out_unit
-xp22    col_p  base_p  gnd  pa_out_unit
-xp23    col_p  base_p  gnd  pa_out_unit
+xu00    col_p  col_n  base_p  base_n  vee  gnd  pa_out_pair
+xu01    col_p  col_n  base_p  base_n  vee  gnd  pa_out_pair
+xu02    col_p  col_n  base_p  base_n  vee  gnd  pa_out_pair
+xu03    col_p  col_n  base_p  base_n  vee  gnd  pa_out_pair
+xu04    col_p  col_n  base_p  base_n  vee  gnd  pa_out_pair
+xu05    col_p  col_n  base_p  base_n  vee  gnd  pa_out_pair
+xu06    col_p  col_n  base_p  base_n  vee  gnd  pa_out_pair
+xu07    col_p  col_n  base_p  base_n  vee  gnd  pa_out_pair
+xu08    col_p  col_n  base_p  base_n  vee  gnd  pa_out_pair
+xu09    col_p  col_n  base_p  base_n  vee  gnd  pa_out_pair
+xu10    col_p  col_n  base_p  base_n  vee  gnd  pa_out_pair
+xu11    col_p  col_n  base_p  base_n  vee  gnd  pa_out_pair
+xu12    col_p  col_n  base_p  base_n  vee  gnd  pa_out_pair
+xu13    col_p  col_n  base_p  base_n  vee  gnd  pa_out_pair
+xu14    col_p  col_n  base_p  base_n  vee  gnd  pa_out_pair
+xu15    col_p  col_n  base_p  base_n  vee  gnd  pa_out_pair
+xu16    col_p  col_n  base_p  base_n  vee  gnd  pa_out_pair
+xu17    col_p  col_n  base_p  base_n  vee  gnd  pa_out_pair
+xu18    col_p  col_n  base_p  base_n  vee  gnd  pa_out_pair
+xu19    col_p  col_n  base_p  base_n  vee  gnd  pa_out_pair
+xu20    col_p  col_n  base_p  base_n  vee  gnd  pa_out_pair
+xu21    col_p  col_n  base_p  base_n  vee  gnd  pa_out_pair
+xu22    col_p  col_n  base_p  base_n  vee  gnd  pa_out_pair
+xu23    col_p  col_n  base_p  base_n  vee  gnd  pa_out_pair
 
-xn00    col_n  base_n  gnd  pa_out_unit
-xn01    col_n  base_n  gnd  pa_out_unit
-xn02    col_n  base_n  gnd  pa_out_unit
-xn03    col_n  base_n  gnd  pa_out_unit
-xn04    col_n  base_n  gnd  pa_out_unit
-xn05    col_n  base_n  gnd  pa_out_unit
-xn06    col_n  base_n  gnd  pa_out_unit
-xn07    col_n  base_n  gnd  pa_out_unit
-xn08    col_n  base_n  gnd  pa_out_unit
-xn09    col_n  base_n  gnd  pa_out_unit
-xn10    col_n  base_n  gnd  pa_out_unit
-xn11    col_n  base_n  gnd  pa_out_unit
-xn12    col_n  base_n  gnd  pa_out_unit
-xn13    col_n  base_n  gnd  pa_out_unit
-xn14    col_n  base_n  gnd  pa_out_unit
-xn15    col_n  base_n  gnd  pa_out_unit
-xn16    col_n  base_n  gnd  pa_out_unit
-xn17    col_n  base_n  gnd  pa_out_unit
-xn18    col_n  base_n  gnd  pa_out_unit
-xn19    col_n  base_n  gnd  pa_out_unit
-xn20    col_n  base_n  gnd  pa_out_unit
-xn21    col_n  base_n  gnd  pa_out_unit
-xn22    col_n  base_n  gnd  pa_out_unit
-xn23    col_n  base_n  gnd  pa_out_unit
+* --- replica, 8 cells at the output's current density ------------------------
 
-* cross-coupled neutralization, 42.5 fF = 24 x 1.77 fF Cbc at 0.39 mA
-xcnp    col_p  base_n  cap_cmim  w=5.27u  l=5.27u
-xcnn    col_n  base_p  cap_cmim  w=5.27u  l=5.27u
-
-* --- replica, 16 units at the output's current density -----------------------
-
-* Interleaved with the output array in the layout. Collectors go to rep, so
-* the replica runs at 18 mA / 3 while rep sits at VCC during a search.
-xr00    rep    rep_b   gnd  pa_out_unit
-xr01    rep    rep_b   gnd  pa_out_unit
-xr02    rep    rep_b   gnd  pa_out_unit
-xr03    rep    rep_b   gnd  pa_out_unit
-xr04    rep    rep_b   gnd  pa_out_unit
-xr05    rep    rep_b   gnd  pa_out_unit
-xr06    rep    rep_b   gnd  pa_out_unit
-xr07    rep    rep_b   gnd  pa_out_unit
-xr08    rep    rep_b   gnd  pa_out_unit
-xr09    rep    rep_b   gnd  pa_out_unit
-xr10    rep    rep_b   gnd  pa_out_unit
-xr11    rep    rep_b   gnd  pa_out_unit
-xr12    rep    rep_b   gnd  pa_out_unit
-xr13    rep    rep_b   gnd  pa_out_unit
-xr14    rep    rep_b   gnd  pa_out_unit
-xr15    rep    rep_b   gnd  pa_out_unit
+* The same cell, interleaved with the output cells in the layout. Collectors
+* go to rep, so the replica runs at 18 mA / 3 while rep sits at VCC during a
+* search. Its emitters return on vee_rep, apart from the output's vee, so
+* turning it off does not move the output's emitters.
+xr00    rep    rep    rep_b   rep_b   vee_rep  gnd  pa_out_pair
+xr01    rep    rep    rep_b   rep_b   vee_rep  gnd  pa_out_pair
+xr02    rep    rep    rep_b   rep_b   vee_rep  gnd  pa_out_pair
+xr03    rep    rep    rep_b   rep_b   vee_rep  gnd  pa_out_pair
+xr04    rep    rep    rep_b   rep_b   vee_rep  gnd  pa_out_pair
+xr05    rep    rep    rep_b   rep_b   vee_rep  gnd  pa_out_pair
+xr06    rep    rep    rep_b   rep_b   vee_rep  gnd  pa_out_pair
+xr07    rep    rep    rep_b   rep_b   vee_rep  gnd  pa_out_pair
 
 * --- trim-mode switch ----------------------------------------------------------
 
@@ -104,13 +79,5 @@ xpd     rep_b  rep_g   gnd     gnd     sg13_lv_nmos  w=2u    l=0.13u  ng=1   as=
 * rep_on inverter
 xip     rep_g  rep_on  vdd     vdd     sg13_lv_pmos  w=2u    l=0.13u  ng=1   as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 xin     rep_g  rep_on  gnd     gnd     sg13_lv_nmos  w=1u    l=0.13u  ng=1   as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-
-* --- estimated wire loads -----------------------------------------------------
-
-* 138 fF per collector with these, against 200 fF allowed
-xwbp    base_p  gnd  cparasitic  c=10f
-xwbn    base_n  gnd  cparasitic  c=10f
-xwcp    col_p   gnd  cparasitic  c=15f
-xwcn    col_n   gnd  cparasitic  c=15f
 
 .ends pa_out

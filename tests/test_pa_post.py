@@ -55,7 +55,7 @@ def sweep_time(coarse=()):
     return np.unique(time)
 
 
-def write_sweep(folder, gain_db=GAIN_DB, time=None):
+def write_sweep(folder, gain_db=GAIN_DB, time=None, phase_deg=PHASE_DEG):
     write_steps_file(folder)
     time = sweep_time() if time is None else time
 
@@ -63,7 +63,7 @@ def write_sweep(folder, gain_db=GAIN_DB, time=None):
     output_dbm = np.asarray(INPUT_DBM) + np.asarray(gain_db)
     amplitude = np.sqrt(2 * LOAD * 1e-3 * 10 ** (output_dbm / 10))
     vectors = {
-        "v(rfout)":   amplitude[step] * np.cos(OMEGA * time + np.radians(PHASE_DEG)[step]),
+        "v(rfout)":   amplitude[step] * np.cos(OMEGA * time + np.radians(phase_deg)[step]),
         "v(vcc_pin)": SUPPLY + 0.1 * np.cos(OMEGA * time),
         "i(vvcc)":    -np.asarray(VCC_LOAD)[step],
         "v(vdd_pin)": SUPPLY * np.ones_like(time),
@@ -83,14 +83,15 @@ def run_post(folder, capsys):
 # ------------------------------------------------------------------------------
 
 def check_known_figures(printed):
-    # Last step: 15 dBm out, 5 dBm in, 1.2 V at 84 mA. Compression 0.5 dB at step 3, 2 dB at step 4
+    # Last step: 15 dBm out, 5 dBm in, 1.2 V at 84 mA. Compression 0.5 dB at step 3, 2 dB at step 4,
+    # so 1 dB lies a third of the way up, where the phase is 12 + 3/3 degrees
     assert list(printed) == NAMES
     assert printed["psat_dbm"] == pytest.approx(15, abs=2e-3)
     assert printed["gain_db_small"] == pytest.approx(12, abs=2e-3)
     assert printed["p1db_dbm"] == pytest.approx(5 / 3 + 11, abs=2e-3)
     assert printed["pae_peak_pct"] == pytest.approx(100 * (10 ** 1.5 - 10 ** 0.5) / (1.2 * 84),
                                                     abs=2e-2)
-    assert printed["ampm_deg"] == pytest.approx(2, abs=0.02)
+    assert printed["ampm_deg"] == pytest.approx(3, abs=0.02)
 
 
 def test_compressing_sweep(tmp_path, capsys):
@@ -124,6 +125,17 @@ def test_last_end_past_the_data(tmp_path, capsys, excess, passes):
     else:
         assert status != 0 and printed == {}
         assert "after the data ends" in error
+
+
+def test_ampm_when_the_nearest_step_is_the_first(tmp_path, capsys):
+    # Compression 2.5 dB at the second step, so step 1 is nearest 1 dB, which lies 0.4 of the way up
+    write_sweep(tmp_path, gain_db=[12, 9.5, 9, 8], phase_deg=[10, 20, 25, 40])
+
+    status, printed, _ = run_post(tmp_path, capsys)
+
+    assert status == 0
+    assert printed["p1db_dbm"] == pytest.approx(-10 + 0.4 * 5 + 11, abs=2e-3)
+    assert printed["ampm_deg"] == pytest.approx(4, abs=0.02)
 
 
 def test_no_compression_prints_the_rest(tmp_path, capsys):
@@ -287,6 +299,8 @@ def append(folder, name, text):
     (truncate_sweep, "after the data ends"),
     (lambda folder: edit(folder, "pa_steps.txt", "load 50", "load 5"), "exceeds DC"),
     (double_emf, "dBm, but"),
+    (lambda folder: edit(folder, "pa_steps.txt", f"step 3 0 {emf(0.0):.6g}",
+                         f"step 3 -5 {emf(-5.0):.6g}"), "share one input power"),
     (flip_vcc_sign, "sign of i(vvcc)"),
     (cut_last_row, "values where the header has"),
 ])

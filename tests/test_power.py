@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from henspan import MeasurementError
-from henspan.power import (available_power, compression_step, dbm, fourier_coefficient, gain_db,
+from henspan.power import (available_power, dbm, fourier_coefficient, gain_db,
                            harmonics, load_power, mean_power, pae_percent, sweep_summary, tone,
                            watts)
 
@@ -151,21 +151,33 @@ def test_no_compression_gives_none():
     assert summary.am_pm_p1db_deg is None
 
 
-@pytest.mark.parametrize("gain, nearest", [
-    ([12, 12, 11.5, 10], 2),        # compression 0.5 and 2 dB
-    ([12, 12, 11.2, 10.9], 3),      # 0.8 and 1.1 dB
-    ([12, 12.4, 11.8, 10.5], 3),    # expansion, then 0.2 and 1.5 dB
-    ([12, 10.9, 11.9, 11.5], 1),    # the first step past 1 dB ends the search
-])
-def test_step_nearest_compression(gain, nearest):
-    assert compression_step(INPUT_DBM, INPUT_DBM + np.asarray(gain)) == nearest
-
-
 @pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
-def test_am_pm_at_compression(order):
-    summary = sweep([12, 12, 11.5, 10], [0.1] * 4, phase=[10, 10, 12, 15], order=order)
+@pytest.mark.parametrize("phase, am_pm", [([10, 10, 12, 15], 3), ([10, 10, 8, 5], -3)])
+def test_am_pm_at_compression(order, phase, am_pm):
+    # 1 dB lies a third of the way from 0.5 dB at 0 dBm to 2 dB at 5 dBm
+    summary = sweep([12, 12, 11.5, 10], [0.1] * 4, phase=phase, order=order)
 
-    assert summary.am_pm_p1db_deg == pytest.approx(2)
+    assert summary.am_pm_p1db_deg == pytest.approx(am_pm, abs=1e-9)
+
+
+def test_am_pm_when_the_nearest_step_is_the_first():
+    # 8 dB apart, compression 2.5 dB at the second step: 1 dB lies 0.4 of the way up
+    summary = sweep_summary([-20, -12, -4], [-8, -2.5, 4], [0.1] * 3, [30, 40, 60])
+
+    assert summary.p1db_dbm == pytest.approx(-20 + 0.4 * 8 + 12 - 1)
+    assert summary.am_pm_p1db_deg == pytest.approx(4, abs=1e-9)
+
+
+def test_am_pm_interpolated_past_expansion():
+    # Compression -0.4, 0.2 and 1.5 dB: 1 dB lies 0.8/1.3 of the way from step 3 to 4
+    summary = sweep([12, 12.4, 11.8, 10.5], [0.1] * 4, phase=[0, 1, 3, 16])
+
+    assert summary.am_pm_p1db_deg == pytest.approx(3 + 13 * 0.8 / 1.3, abs=1e-9)
+
+
+def test_non_finite_phase_fails():
+    with pytest.raises(MeasurementError, match="not finite"):
+        sweep([12, 12, 11.5, 10], [0.1] * 4, phase=[0, 1, np.nan, 4])
 
 
 def test_am_pm_from_lowest_step_across_wrap():

@@ -71,7 +71,7 @@ XCBYP  vb_out   0        cap_cmim w=115u l=116u
 Viop   vcc      col_p    0
 Vion   vcc      col_n    0
 Virep  rep      rep_pin  0
-XOUT   vb_out vb_out col_p col_n vb_out rep_pin trim_on vdd 0 pa_out
+XOUT   vb_out vb_out col_p col_n vb_out rep_pin trim_on vdd 0 0 0 pa_out
 
 .options method=gear reltol=1e-4
 .save i(Viop) i(Vion) i(Virep) v(cmp) v(rep) v(vb_out) i(Vsup)

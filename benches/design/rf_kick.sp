@@ -8,6 +8,7 @@ rf chain kicked transient, common and differential mode
 .include ../../ip/pa_ist.sp
 .include ../../ip/pa_out.sp
 .include ../../ip/pa_onet.sp
+.include ../../ip/henspan.sp
 
 * --- supplies through 0.2 ohm and 100 pH ---------------------------------------
 
@@ -21,14 +22,10 @@ lvdd    vdd_l   vdd     100p
 * --- bias stand-in ---------------------------------------------------------------
 
 iob     vdd     vb_out  3m
-xrb0    vb_out  vb_out  0  pa_out_unit
-xrb1    vb_out  vb_out  0  pa_out_unit
-xrb2    vb_out  vb_out  0  pa_out_unit
-xrb3    vb_out  vb_out  0  pa_out_unit
-xrb4    vb_out  vb_out  0  pa_out_unit
-xrb5    vb_out  vb_out  0  pa_out_unit
-xrb6    vb_out  vb_out  0  pa_out_unit
-xrb7    vb_out  vb_out  0  pa_out_unit
+xrb0    vb_out  vb_out  vb_out  vb_out  0  0  pa_out_pair
+xrb1    vb_out  vb_out  vb_out  vb_out  0  0  pa_out_pair
+xrb2    vb_out  vb_out  vb_out  vb_out  0  0  pa_out_pair
+xrb3    vb_out  vb_out  vb_out  vb_out  0  0  pa_out_pair
 idb     vdd     vb_drv  0.625m
 xdb     vb_drv  vb_drv  0  pa_drv_unit
 
@@ -51,7 +48,8 @@ ikfb    0  xdrv.base_n  dc 0 pulse(0 -2m 10n 2p 2p 4p 1)
 
 xdrv    rfin_p  rfin_n  dc_p  dc_n  vb_drv  0                 pa_drv
 xist    dc_p    dc_n    ob_p  ob_n  vcc     vb_out  0         pa_ist
-xout    ob_p    ob_n    oc_p  oc_n  vb_out  vcc     0  vdd 0  pa_out
+xout    qb_p    qb_n    qc_p  qc_n  vb_out  vcc     0  vdd 0 0 0  pa_out
+xbus    ob_p    ob_n    oc_p  oc_n  qb_p  qb_n  qc_p  qc_n  pa_out_bus
 xonet   oc_p    oc_n    rfout vcc   0                         pa_onet
 
 .control

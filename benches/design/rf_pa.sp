@@ -8,6 +8,7 @@ rf chain power sweep at 52 GHz
 .include ../../ip/pa_ist.sp
 .include ../../ip/pa_out.sp
 .include ../../ip/pa_onet.sp
+.include ../../ip/henspan.sp
 
 * --- supplies through 0.2 ohm and 100 pH ---------------------------------------
 
@@ -21,31 +22,29 @@ lvdd    vdd_l   vdd     100p
 * --- bias stand-in ---------------------------------------------------------------
 
 iob     vdd     vb_out  3m
-xrb0    vb_out  vb_out  0  pa_out_unit
-xrb1    vb_out  vb_out  0  pa_out_unit
-xrb2    vb_out  vb_out  0  pa_out_unit
-xrb3    vb_out  vb_out  0  pa_out_unit
-xrb4    vb_out  vb_out  0  pa_out_unit
-xrb5    vb_out  vb_out  0  pa_out_unit
-xrb6    vb_out  vb_out  0  pa_out_unit
-xrb7    vb_out  vb_out  0  pa_out_unit
+xrb0    vb_out  vb_out  vb_out  vb_out  0  0  pa_out_pair
+xrb1    vb_out  vb_out  vb_out  vb_out  0  0  pa_out_pair
+xrb2    vb_out  vb_out  vb_out  vb_out  0  0  pa_out_pair
+xrb3    vb_out  vb_out  vb_out  vb_out  0  0  pa_out_pair
 idb     vdd     vb_drv  0.625m
 xdb     vb_drv  vb_drv  0  pa_drv_unit
 
 * --- drive: two 50 ohm sources in antiphase ------------------------------------
 
-* Eight steps of available power, -16 to +2 dBm, each 0.5 ns of settling and
+* Ten steps of available power, -30 to +2 dBm, each 0.5 ns of settling and
 * 20 periods of measurement. The source amplitude is sqrt(200 Pav).
 bamp    amp     0       v = pwl(time,
-+ 0, 0, 5.0000e-11, 0.07088,
-+ 8.8460e-10, 0.07088, 9.3460e-10, 0.11233,
-+ 1.7692e-09, 0.11233, 1.8192e-09, 0.15868,
-+ 2.6538e-09, 0.15868, 2.7038e-09, 0.22414,
-+ 3.5385e-09, 0.22414, 3.5885e-09, 0.28217,
-+ 4.4231e-09, 0.28217, 4.4731e-09, 0.35523,
-+ 5.3077e-09, 0.35523, 5.3577e-09, 0.44721,
-+ 6.1923e-09, 0.44721, 6.2423e-09, 0.56301,
-+ 7.0769e-09, 0.56301)
++ 0, 0, 5.0000e-11, 0.01414,
++ 8.8462e-10, 0.01414, 9.3462e-10, 0.03166,
++ 1.7692e-09, 0.03166, 1.8192e-09, 0.07088,
++ 2.6538e-09, 0.07088, 2.7038e-09, 0.11233,
++ 3.5385e-09, 0.11233, 3.5885e-09, 0.15868,
++ 4.4231e-09, 0.15868, 4.4731e-09, 0.22414,
++ 5.3077e-09, 0.22414, 5.3577e-09, 0.28217,
++ 6.1923e-09, 0.28217, 6.2423e-09, 0.35523,
++ 7.0769e-09, 0.35523, 7.1269e-09, 0.44721,
++ 7.9615e-09, 0.44721, 8.0115e-09, 0.56301,
++ 8.8462e-09, 0.56301)
 bsp     src_p   0       v = v(amp)*sin(3.267256e+11*time)
 bsn     src_n   0       v = -v(amp)*sin(3.267256e+11*time)
 rsp     src_p   rfin_p  50
@@ -57,23 +56,29 @@ rlo     rfout   0       50
 vmob    vb_out  vb_ist  0
 xdrv    rfin_p  rfin_n  dc_p  dc_n  vb_drv  0                 pa_drv
 xist    dc_p    dc_n    ob_p  ob_n  vcc     vb_ist  0         pa_ist
-xout    ob_p    ob_n    oc_p  oc_n  vb_out  vcc     0  vdd 0  pa_out
+xout    qb_p    qb_n    qc_p  qc_n  vb_out  vcc     0  vdd 0 0 0  pa_out
+xbus    ob_p    ob_n    oc_p  oc_n  qb_p  qb_n  qc_p  qc_n  pa_out_bus
 xonet   oc_p    oc_n    rfout vcc   0                         pa_onet
 
 .control
-save v(rfout) i(vvcc) i(vvdd) i(vmob) v(oc_p) v(oc_n) v(xout.xp00.e) v(xout.xn00.e)
-tran 0.5p 7076.9p 0 0.5p
+save v(rfout) i(vvcc) i(vvdd) i(vmob) v(qc_p) v(qc_n) v(xout.xu00.ep) v(xout.xu00.en)
++ v(xdrv.base_p) v(xdrv.base_n) v(dc_p) v(dc_n) v(qb_p) v(qb_n) v(vb_out) v(xdrv.xp0.e)
+tran 0.5p 8846.2p 0 0.5p
 linearize
 let dt = 0.5e-12
 let vsup = @vvcc[dc]
 let w0 = 2*pi*5.200000e+10
 let vc = v(rfout)*cos(w0*time)
 let vs = v(rfout)*sin(w0*time)
-let vcep = v(oc_p) - v(xout.xp00.e)
-let vcen = v(oc_n) - v(xout.xn00.e)
-compose pin_rel values 0 4 7 10 12 14 16 18
-let pin_dbm = pin_rel - 16
-let nstep = 8
+let vcep = v(qc_p) - v(xout.xu00.ep)
+let vcen = v(qc_n) - v(xout.xu00.en)
+let vdb = v(xdrv.base_p) - v(xdrv.base_n)
+let vdc = v(dc_p) - v(dc_n)
+let vob = v(qb_p) - v(qb_n)
+let voc = v(qc_p) - v(qc_n)
+compose pin_rel values 0 7 14 18 21 24 26 28 30 32
+let pin_dbm = pin_rel - 30
+let nstep = 10
 let pout_dbm = vector(nstep)*0
 let pae_pct = vector(nstep)*0
 let vce_min = vector(nstep)*0
@@ -104,6 +109,25 @@ while k < nstep
   let ic = icc[k]
   let pn = pin_dbm[k]
   echo "step $&k pin_dbm $&pn pout_dbm $&pk pae_pct $&pe vce_min_v $&vm ibase_ua $&ib icc_ma $&ic"
+
+* stage by stage: differential fundamentals at the driver bases, driver
+* collectors, output bases and output collectors, and the output bias
+  let xdb = 2*sqrt(mean(vdb[n1,n2]*cos(w0*time[n1,n2]))^2 + mean(vdb[n1,n2]*sin(w0*time[n1,n2]))^2)
+  let xdc = 2*sqrt(mean(vdc[n1,n2]*cos(w0*time[n1,n2]))^2 + mean(vdc[n1,n2]*sin(w0*time[n1,n2]))^2)
+  let xob = 2*sqrt(mean(vob[n1,n2]*cos(w0*time[n1,n2]))^2 + mean(vob[n1,n2]*sin(w0*time[n1,n2]))^2)
+  let xoc = 2*sqrt(mean(voc[n1,n2]*cos(w0*time[n1,n2]))^2 + mean(voc[n1,n2]*sin(w0*time[n1,n2]))^2)
+  let xro = sqrt(a^2 + b^2)
+  let g_drv = 20*log10(xdc/xdb)
+  let vin = 1000*xdb
+  let g_ist = 20*log10(xob/xdc)
+  let g_out = 20*log10(xoc/xob)
+  let g_onet = 20*log10(xro/xoc)
+  let v_be = 1000*(mean(v(vb_out)[n1,n2]) - mean(v(xout.xu00.ep)[n1,n2]))
+  let ve_out = 1000*mean(v(xout.xu00.ep)[n1,n2])
+  let ve_drv = 1000*mean(v(xdrv.xp0.e)[n1,n2])
+  let vbo = 1000*mean(v(vb_out)[n1,n2])
+  echo "stage $&k vin_mv $&vin g_drv_db $&g_drv g_ist_db $&g_ist g_out_db $&g_out g_onet_db $&g_onet"
+  echo "bias $&k vb_out_mv $&vbo ve_out_mv $&ve_out ve_drv_mv $&ve_drv vbe_out_mv $&v_be"
   let k = k + 1
 end
 

@@ -1,0 +1,120 @@
+# ==============================================================================
+# trim.py    Trim bench: search over mismatch, then the replica ratio
+# ==============================================================================
+"""Run the trim bench for one corner and sample and print its figures.
+
+    python3 -m henspan.trim
+
+signoff runs this once for each corner and mismatch sample, from the
+project's root, with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
+SIGNOFF_VDD set, and SIGNOFF_I_REF where a rerun sets the host reference.
+
+The first run is benches/trim.sp: the search with the RTL in d_cosim, then Iq
+and the quiescent power in mission mode. The second run, benches/trim_ratio.sp,
+is two operating points of the same netlist and seed: Iq at mid code, which
+must equal the first run's, and the open-loop replica ratio with ITRIM held
+at the output's collector voltage.
+"""
+
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+from henspan import MeasurementError
+from henspan.mission import cosim_logic, deck_text, environment, run_ngspice
+
+REPLICA_RATIO = 3          # 48 output units against 16 replica units
+SAME_SAMPLE_PCT = 0.1
+FIRST_RUN = ("iq_mid", "code", "iq_trimmed_ma", "iq_err_pct", "iq_untrimmed_ma",
+             "untrimmed_factor", "pq_mw", "iq_step_pct")
+SECOND_RUN = ("iq_mid_op", "trim_off_level", "ie_out", "ie_rep", "itrim_pin_ma",
+              "trim_on_level", "vce_gap_mv")
+
+
+def values(text, names, log):
+    """One value each for the names, from "name = value" lines of an ngspice log."""
+    found = {}
+    for name in names:
+        matches = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)
+        if len(matches) != 1:
+            raise MeasurementError(f"{log} has {len(matches)} values of {name}")
+        try:
+            found[name] = float(matches[0])
+        except ValueError:
+            raise MeasurementError(f"{log} gives {name} as {matches[0]!r}, not a number") from None
+    return found
+
+
+def ratio_figures(first, second, vdd):
+    """Replica ratio error and same-sample difference, from the two runs' values."""
+    if not second["trim_on_level"] > 0.9 * vdd or not second["trim_off_level"] < 0.1 * vdd:
+        raise MeasurementError("trim_on did not follow TSTART in the ratio run")
+    if not (first["iq_mid"] > 0 and second["ie_out"] > 0 and second["ie_rep"] > 0):
+        raise MeasurementError("a current of the ratio is not positive")
+    return {
+        "rep_ratio_err_pct": 100 * (REPLICA_RATIO * second["ie_rep"] / second["ie_out"] - 1),
+        "iq_mid_diff_pct": 100 * (second["iq_mid_op"] / first["iq_mid"] - 1),
+        "itrim_held_ma": second["itrim_pin_ma"],
+        "rep_vce_gap_mv": second["vce_gap_mv"],
+    }
+
+
+def child_seconds():
+    """CPU seconds of the ngspice runs so far, for the run-time budget."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def operating_points_failed(text):
+    """ngspice turns a failed operating point into a transient one, which leaves no DC state."""
+    return "Transient op" in text or "aborted" in text
+
+
+def main():
+    root = Path.cwd()
+    folder = Path(environment("SIGNOFF_DIR"))
+    vdd = float(environment("SIGNOFF_VDD"))
+    overrides = []
+    if "SIGNOFF_I_REF" in os.environ:
+        overrides.append(f".param i_ref = {environment('SIGNOFF_I_REF')}")
+
+    def write(name, title, logic, parts):
+        text = deck_text(title, root, logic, parts)
+        deck = folder / name
+        deck.write_text(text.replace("\n.end\n", "\n" + "".join(line + "\n" for line in overrides) + ".end\n"))
+        return deck
+
+    search = write("trim.sp", "trim search", cosim_logic(root, folder), ["benches/harness.sp", "benches/trim.sp"])
+    first = values(run_ngspice(search, folder / "trim.log"), FIRST_RUN, "trim.log")
+    search_seconds = child_seconds()
+
+    ratio = write("ratio.sp", "replica ratio", root / "benches/logic_pins.sp", ["benches/trim_ratio.sp"])
+    text = run_ngspice(ratio, folder / "ratio.log")
+    (folder / "cpu_seconds.txt").write_text(f"search {search_seconds:.2f}\n"
+                                            f"ratio {child_seconds() - search_seconds:.2f}\n")
+    if operating_points_failed(text):
+        raise MeasurementError("an operating point of the ratio run failed; see ratio.log")
+    figures = ratio_figures(first, values(text, SECOND_RUN, "ratio.log"), vdd)
+
+    for name in FIRST_RUN[1:]:
+        print(f"{name} = {first[name]:.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    same_sample(figures)
+
+
+def same_sample(figures):
+    """Raise unless both runs agree on Iq at mid code within SAME_SAMPLE_PCT."""
+    if not abs(figures["iq_mid_diff_pct"]) <= SAME_SAMPLE_PCT:
+        raise MeasurementError(f"Iq at mid code differs by {figures['iq_mid_diff_pct']:.3f}% between the "
+                               f"two runs, more than {SAME_SAMPLE_PCT}%, so they are not the same sample")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        sys.exit(1)

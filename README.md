@@ -25,34 +25,52 @@ search clocked by the tester.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and was made by
-`signoff run signoff/henspan.toml`, the run that CI makes, at the five corners of the specification
-(tt; ss at 1.1 V and 0 and 85 C; ff at 1.3 V and 0 and 85 C), with twenty mismatch samples a corner
-for the trim rows. "Worst" is the worst corner or sample.
+Every figure below was made by `signoff run signoff/henspan.toml`, the run that CI makes, on the
+extracted netlists of the drawn pa_out, pa_bias and pa_dac (merged fingers, capacitance only) with
+the other blocks as schematics (their transformers and inductors stay lumped), and with the bus
+inductance and resistance of the drawn output array estimated in ip/henspan.sp. The corners are tt;
+ss at 1.1 V and 0 and 85 C; ff at 1.3 V and 0 and 85 C, with twenty mismatch samples a corner for
+the trim rows. "Worst" is the worst corner or sample. The psat and PAE figures come from
+`signoff sim signoff/henspan.toml pa` at the five corners on the same revision.
+
+The drawn output array misses its networks' budget, so the band falls off above 52 GHz and six rows
+of the specification are missed. They are listed in signoff/pending with their figures after three
+recorded attempts (doc/failures.rst, note 22). On the schematic, before the array was drawn, every
+row was met (doc/design_review.rst).
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| Whole circuit, trimmed by its own search, gain of a 52 GHz tone | 10 dB or more | 17.35 dB | 13.07 dB | slow_hot |
-| S21 at 42 / 52 / 62 GHz | 10 dB or more | 17.0 / 17.7 / 16.6 dB | 14.1 / 13.2 / 11.6 dB | slow_hot |
-| Peak S21 less lowest S21, 42 to 62 GHz | 3 dB or less | 1.40 dB | 2.64 dB | slow_hot |
-| Least Rollett K, 1 to 110 GHz | above 1 | 133 | 109 | slow_cold |
+| Whole circuit, trimmed by its own search, gain of a 52 GHz tone | 10 dB or more | 12.37 dB | 7.24 dB (missed) | slow_hot |
+| S21 at 42 GHz | 10 dB or more | 18.18 dB | 13.52 dB | slow_hot |
+| S21 at 52 GHz | 10 dB or more | 12.63 dB | 7.39 dB (missed) | slow_hot |
+| S21 at 62 GHz | 10 dB or more | 5.25 dB (missed) | -0.54 dB (missed) | slow_hot |
+| Peak S21 less lowest S21, 42 to 62 GHz | 3 dB or less | 13.26 dB (missed) | 14.91 dB (missed) | slow_hot |
+| Least Rollett K, 1 to 110 GHz | above 1 | 426 | 357 | fast_cold |
 | Greatest abs(Delta), 1 to 110 GHz | below 1 | 0.988 | 0.988 | all |
-| Saturated output power at 52 GHz (transient) | 8 dBm or more | 13.0 dBm | 10.6 dBm | slow_hot |
-| Peak PAE at 52 GHz | 9% or more | 18.6% | 13.1% | slow_hot |
-| Trimmed Iq error against 18 mA, 100 samples | 6% or less | 0.09% (nominal) | 4.22% | fast_hot sample 14 |
-| Iq before trim at mid code, 100 samples | printed | 19.06 mA (nominal) | 17.0 to 21.1 mA | all |
-| Quiescent power after trim | 75 mW or less | 38.8 mW | | tt only |
-| Peak Vce of the output pair at 1.3 V | reported | | 2.73 V | fast_cold |
-| Kicked ringing 1 ns after a kick, common and differential mode | 0.5 or less (own row) | 0.0013 | 0.072 | fast_cold |
+| Saturated output power at 52 GHz (transient) | 8 dBm or more | 9.44 dBm | 5.79 dBm (missed) | slow_hot |
+| Peak PAE at 52 GHz | 9% or more | 6.3% (missed) | 2.1% (missed) | slow_hot |
+| Trimmed Iq error against 18 mA, 100 samples | 6% or less | 0.48% (nominal) | 3.06% | fast_cold sample 14 |
+| Iq before trim at mid code, 100 samples | printed | 18.98 mA (nominal) | 16.9 to 20.5 mA | all |
+| Quiescent power after trim | 75 mW or less | 44.1 mW | | tt only |
+| Peak Vce of the output pair at 1.3 V | reported | | 2.32 V | fast_cold |
+| Kicked ringing, late against early, common and differential mode, after kicks at the bases, VCC and VB_OUT | 0.5 or less (own row) | 0.0029 | 0.0075 | fast_cold |
 | Trim logic bench failures, Icarus and Verilator; unknowns after reset | 0 | 0; 0 | | |
 | Logic through the stock OpenROAD flow: routing violations; worst slack at the slow and fast library corners, 5% derate | 0; 0 ns or more | 0; 1.04 ns; 0.147 ns | | |
 
-Two planted faults are caught: output neutralization capacitors tied to their own base
-(tests/faults/neutralization_same_side.patch, fails k_min) and a search without its settling cycle
-(tests/faults/no_settle_cycle.patch, fails the logic bench). The model, the drawn core and the other
-two faults are not built yet. They and every figure that misses its target are listed in
-signoff/pending, which CI prints. The datasheet is doc/datasheet.rst, the review findings are in doc/design_review.rst and the design
-failures met so far in doc/failures.rst.
+At the four crossings of the ranges (signoff/crossings.toml, the same netlists) K stays above 280,
+abs(Delta) below 0.988 and the kicked ringing below 0.004, while S21 at 62 GHz falls to -0.91 dB with
+slow transistors and fast passives (doc/design_benches.rst, section 9).
+
+Three planted faults are caught: driver DC-blocking capacitors entered in nm
+(tests/faults/dc_block_in_nm.patch, fails main_gain_tt), a search without its settling cycle
+(tests/faults/no_settle_cycle.patch, fails the logic bench) and a DAC switch wired to the dump bus
+in the layout (tests/faults/dac_switch_on_dump.patch, fails LVS in signoff/pa_dac.toml). pa_out,
+pa_bias and pa_dac are drawn, pass DRC, LVS and extraction in their own configurations
+(signoff/pa_out.toml, pa_bias.toml, pa_dac.toml), and their extracted netlists replace their
+schematics in every bench (doc/layout.rst, doc/henspan_core.png). The model and the circuit fault of
+the model are not built yet. They and every figure that misses its target are listed in
+signoff/pending, which CI prints. The datasheet is doc/datasheet.rst, the review findings are in
+doc/design_review.rst and the design failures met so far in doc/failures.rst.
 
 ## Sign-off
 
@@ -64,9 +82,20 @@ signoff/henspan.limits.toml, an exact copy of the locked file, included by signo
 
 ## Commands
 
-The benches at the typical corner, each printing its figures:
+The six sign-off benches at the typical corner, side by side in one `signoff sim` call:
 
     make typical
+
+It prints one line of figures for each bench (for trim, the spread over its twenty mismatch samples
+and then the nominal run), then one line for each row of the specification with its value at tt and
+whether it is met, and ends with "Not a sign-off". In the last five-corner run the tt runs took 2.1 minutes (whole), 2.2
+(pa), 1.9 (stab) and 0.7 (sp), and each of the twenty trim samples about 0.7, on one core each; the
+longest runs at other corners took 4.7 minutes.
+
+The drawn blocks (build/gds) and their merged extracted netlists (build/merged), which `make signoff`
+builds first:
+
+    make layout merged
 
 The tests: the Python unit tests, then `signoff run` on every configuration in signoff/:
 
@@ -77,6 +106,12 @@ doc/design_benches.rst:
 
     make design
 
+Each block's shortest design bench at the four crossings (doc/design_benches.rst, section 9), and the
+trim rerun with the host reference 5% low and high at slow_cold and fast_hot:
+
+    make design-crossings
+    make trim-iref
+
 `.ci/run` installs what the build needs, builds the logic from source and runs `make test`.
 
 ## Layout of the repository
@@ -85,6 +120,7 @@ The table below lists where each part is kept.
 
 | Folder | Contents |
 |---|---|
+| layout/ | The klayout.db script that draws pa_out, pa_bias and pa_dac, the extracted-finger merge and the core picture |
 | ip/ | One SPICE subcircuit a block, the top level henspan.sp and the logic's cell ring |
 | rtl/ | trim_ctrl.sv, the search logic |
 | logic/ | Synthesis of the logic to kit cells for DC and AC benches |
