@@ -248,15 +248,18 @@ that covers it.
 3. Run time
 ===========
 
-One whole ``.ci/run`` in a fresh clone of this revision, with an empty HOME,
-on this 8-core machine took 26 min 2 s and 135.6 CPU-minutes (8,085 s user
-and 53 s system, /usr/bin/time around .ci/run), against the aim of 30
+One whole ``.ci/run`` in a fresh clone of revision 24f73c0 (whose sources
+and benches this revision keeps), with an empty HOME, on this 8-core machine
+took 26 min 29 s and 138.4 CPU-minutes (8,253 s user
+and 48 s system, the shell's time around .ci/run), against the aim of 30
 minutes and the 200 CPU-minutes that keep it within 120 minutes on two
-cores. ``signoff run`` spent 489 s on the spec check of crossings.toml, 893 s
-on that of henspan.toml and 93 s on its two planted faults, and about a
+cores. ``signoff run`` spent 553 s on the spec check of crossings.toml, 879 s
+on that of henspan.toml and 78 s on its two planted faults, and under a
 minute on pa_bias, pa_dac and pa_out together. The table below gives the
 time of each bench's runs in that CI run, taken from the first and last
-files of its run folders, with eight runs sharing the eight cores.
+files of its run folders, with eight runs sharing the eight cores. Each
+bench's time-out (minutes in its configuration) is at least three times its
+longest run here.
 
 .. list-table:: Bench time in CI
    :header-rows: 1
@@ -267,43 +270,43 @@ files of its run folders, with eight runs sharing the eight cores.
      - Longest run (s)
    * - trim (twenty samples at five corners, one plain run)
      - 101
-     - 67.9
-     - 65
+     - 66.9
+     - 67
    * - stab at the four crossings
      - 4
-     - 13.4
-     - 479
+     - 15.8
+     - 541
    * - pa (search, then eight power steps)
      - 5
-     - 12.3
-     - 209
+     - 13.2
+     - 252
    * - whole
      - 5
-     - 11.6
-     - 234
+     - 12.8
+     - 284
    * - stab (search, then two kicks)
      - 5
-     - 10.7
-     - 147
+     - 9.3
+     - 125
    * - sp at the four crossings
      - 4
-     - 6.6
-     - 252
+     - 8.6
+     - 303
    * - sp (search, then three AC sweeps)
      - 5
-     - 4.7
-     - 75
+     - 5.0
+     - 84
    * - flow (two cores)
      - 1
-     - 1.5
-     - 90
+     - 1.3
+     - 76
    * - logic
      - 1
      - 0.2
-     - 12
+     - 10
    * - Total
      - 131
-     - 128.9
+     - 133.1
      -
 
 The pa runs took 7 to 9 minutes in the first build, because the mission
