@@ -50,7 +50,7 @@ def environment(name):
     return value
 
 
-def deck_text(title, root, logic, parts, parameters=()):
+def deck_text(title, root, logic, parts, parameters=(), last=()):
     lines = [f"* {title}",
              f".include {environment('SIGNOFF_HEADER')}",
              f".include {environment('SIGNOFF_NETLIST')}",
@@ -60,6 +60,7 @@ def deck_text(title, root, logic, parts, parameters=()):
     lines.append(f".include {root}/ip/henspan.sp")
     lines += [f".param {name} = {value}" for name, value in parameters]
     lines += [f".include {root}/{part}" for part in parts]
+    lines += list(last)
     return "\n".join(lines + [".end"]) + "\n"
 
 
@@ -77,14 +78,26 @@ def run_ngspice(deck_path, log_path):
     return text
 
 
+def values(text, names, log):
+    """One value each for the names, from "name = value" lines of an ngspice log."""
+    found = {}
+    for name in names:
+        matches = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)
+        if len(matches) != 1:
+            raise MeasurementError(f"{log} has {len(matches)} values of {name}")
+        try:
+            found[name] = float(matches[0])
+        except ValueError:
+            raise MeasurementError(f"{log} gives {name} as {matches[0]!r}, not a number") from None
+    return found
+
+
 def code_from_log(text, vdd):
     """The code read on CODE[4:0] at the end of the search; every bit must sit near a rail."""
+    bits = values(text, [f"code_bit{bit}" for bit in range(CODE_BITS)], "the search log")
     code = 0
     for bit in range(CODE_BITS):
-        found = re.findall(rf"(?m)^code_bit{bit}\s*=\s*(\S+)", text)
-        if len(found) != 1:
-            raise MeasurementError(f"the search log has {len(found)} values of code_bit{bit}")
-        level = float(found[0]) / vdd
+        level = bits[f"code_bit{bit}"] / vdd
         if 0.1 < level < 0.9:
             raise MeasurementError(f"CODE[{bit}] ends at {level:.2f} of VDD, neither low nor high")
         code |= (level >= 0.5) << bit

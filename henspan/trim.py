@@ -17,13 +17,12 @@ at the output's collector voltage.
 """
 
 import os
-import re
 import resource
 import sys
 from pathlib import Path
 
 from henspan import MeasurementError
-from henspan.mission import cosim_logic, deck_text, environment, run_ngspice
+from henspan.mission import cosim_logic, deck_text, environment, run_ngspice, values
 
 REPLICA_RATIO = 3          # 48 output units against 16 replica units
 SAME_SAMPLE_PCT = 0.1
@@ -31,20 +30,6 @@ FIRST_RUN = ("iq_mid", "code", "iq_trimmed_ma", "iq_err_pct", "iq_untrimmed_ma",
              "untrimmed_factor", "pq_mw", "iq_step_pct")
 SECOND_RUN = ("iq_mid_op", "trim_off_level", "ie_out", "ie_rep", "itrim_pin_ma",
               "trim_on_level", "vce_gap_mv")
-
-
-def values(text, names, log):
-    """One value each for the names, from "name = value" lines of an ngspice log."""
-    found = {}
-    for name in names:
-        matches = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)
-        if len(matches) != 1:
-            raise MeasurementError(f"{log} has {len(matches)} values of {name}")
-        try:
-            found[name] = float(matches[0])
-        except ValueError:
-            raise MeasurementError(f"{log} gives {name} as {matches[0]!r}, not a number") from None
-    return found
 
 
 def ratio_figures(first, second, vdd):
@@ -76,14 +61,14 @@ def main():
     root = Path.cwd()
     folder = Path(environment("SIGNOFF_DIR"))
     vdd = float(environment("SIGNOFF_VDD"))
+    # a host reference set by the run overrides the benches' own .param i_ref
     overrides = []
     if "SIGNOFF_I_REF" in os.environ:
         overrides.append(f".param i_ref = {environment('SIGNOFF_I_REF')}")
 
     def write(name, title, logic, parts):
-        text = deck_text(title, root, logic, parts)
         deck = folder / name
-        deck.write_text(text.replace("\n.end\n", "\n" + "".join(line + "\n" for line in overrides) + ".end\n"))
+        deck.write_text(deck_text(title, root, logic, parts, last=overrides))
         return deck
 
     search = write("trim.sp", "trim search", cosim_logic(root, folder), ["benches/harness.sp", "benches/trim.sp"])
