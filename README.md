@@ -57,7 +57,8 @@ row was met (doc/design_review.rst).
 | Trim logic bench failures, Icarus and Verilator; unknowns after reset | 0 | 0; 0 | | |
 | Logic through the stock OpenROAD flow: routing violations; worst slack at the slow and fast library corners, 5% derate | 0; 0 ns or more | 0; 1.04 ns; 0.147 ns | | |
 
-At the four crossings of the ranges (signoff/crossings.toml, the same netlists) K stays above 280,
+At the four crossings of the ranges (`signoff run signoff/crossings.toml` in CI, on the same
+extracted netlists) K stays above 280,
 abs(Delta) below 0.988 and the kicked ringing below 0.004, while S21 at 62 GHz falls to -0.91 dB with
 slow transistors and fast passives (doc/design_benches.rst, section 9).
 
@@ -88,9 +89,9 @@ The six sign-off benches at the typical corner, side by side in one `signoff sim
 
 It prints one line of figures for each bench (for trim, the spread over its twenty mismatch samples
 and then the nominal run), then one line for each row of the specification with its value at tt and
-whether it is met, and ends with "Not a sign-off". In the last five-corner run the tt runs took 2.1 minutes (whole), 2.2
-(pa), 1.9 (stab) and 0.7 (sp), and each of the twenty trim samples about 0.7, on one core each; the
-longest runs at other corners took 4.7 minutes.
+whether it is met, and ends with "Not a sign-off". In the CI run recorded in doc/design_review.rst
+(section 3) no run at the five corners took more than 4.7 minutes (whole at slow corners) and no trim
+sample more than 67 s, on one core each.
 
 The drawn blocks (build/gds) and their merged extracted netlists (build/merged), which `make signoff`
 builds first:
