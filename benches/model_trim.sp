@@ -66,7 +66,7 @@ set numdgt=10
 * ---- mission mode, the codes around the search's and both ends ---------------------
 * Every code is a jump of the fuse inputs, which takes gmin stepping at most
 * points, so only the five codes around the search's are run, and codes 0
-* and 31. The ballast drop of one output cell, xu00, whose nets the
+* and 31. The ballast drop of one output cell, xu00, whose net the
 * extracted array keeps, gives the ballast's share of the array's
 * incremental resistance. The figures of each code are kept in the constants
 * plot, which outlives the operating points (a vector assigned there from
@@ -99,7 +99,7 @@ foreach code_now $codes
   let iq = i(l.xdut.xonet.lpb) - i(l.xdut.xonet.lpa)
   let const.iq_code$code_now = iq
   let const.vb_code$code_now = v(xdut.vb_out)
-  let const.ve_code$code_now = 0.5*(v(xdut.xout.xu00_ep) + v(xdut.xout.xu00_en)) - v(xdut.vee_out)
+  let const.ve_code$code_now = v(xdut.xout.xu00_e) - v(xdut.vee_out)
   if v(xdut.trim_on) > const.mission_trim_on
     let const.mission_trim_on = v(xdut.trim_on)
   end

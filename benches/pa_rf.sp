@@ -31,17 +31,17 @@ brfn rfn_src 0 v = -0.5*v(emf)*sin(2*pi*{f_rf}*time)
 rrfn rfn_src rfin_n 50
 rload rfout 0 50
 
-* The output pair's emitters are read in one cell of the extracted array,
-* whose nets layout/merge_fingers.py names xu00_ep and xu00_en.
+* The output pair's joined emitters are read in one cell of the extracted
+* array, whose net layout/merge_fingers.py names xu00_e.
 .control
 set wr_singlescale
 set wr_vecnames
 save v(rfout) v(vcc_pin) i(vvcc) v(vdd_pin) i(vvdd) v(xdut.qc_p) v(xdut.qc_n)
-+ v(xdut.xout.xu00_ep) v(xdut.xout.xu00_en) l.xdut.xist.lsa#branch l.xdut.xist.lsb#branch
++ v(xdut.xout.xu00_e) l.xdut.xist.lsa#branch l.xdut.xist.lsb#branch
 tran 0.5p 5.3n 0 0.5p
 
-let vce_p = v(xdut.qc_p) - v(xdut.xout.xu00_ep)
-let vce_n = v(xdut.qc_n) - v(xdut.xout.xu00_en)
+let vce_p = v(xdut.qc_p) - v(xdut.xout.xu00_e)
+let vce_n = v(xdut.qc_n) - v(xdut.xout.xu00_e)
 let ib_out = l.xdut.xist.lsb#branch - l.xdut.xist.lsa#branch
 meas tran vce_peak_p max vce_p from=0.5n to=5.3n
 meas tran vce_peak_n max vce_n from=0.5n to=5.3n

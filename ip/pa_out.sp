@@ -2,22 +2,19 @@
 * pa_out.sp  class-AB output pair with neutralization and trim replica
 *******************************************************************************
 
-* Output pair cell: one p and one n npn13G2 Nx=1, each with its own rppd
-* ballast (99.6 ohm, 39 mV at 0.39 mA), and the two dummies that neutralize
-* them. The 0.5 pF bypass sits between the two emitters, where the
-* differential signal sees it as 1 pF to ground on each, in a quarter of the
-* area of two grounded 1 pF caps. A bypass much under 1 pF a unit gives a
-* negative input resistance below the band, which the interstage turned into
-* a peak near 30 GHz. The common mode sees the bare ballast.
+* Output pair cell: one p and one n npn13G2 Nx=1 with their emitters joined
+* and one rppd ballast for the pair (50 ohm, 43 mV at 0.86 mA). The
+* differential signal sees the joined emitters as a virtual ground at every
+* frequency, so no bypass capacitor is needed, and the common mode and the
+* rectified current see the same ballast as two 99.6 ohm units. Only the split
+* within a pair is unballasted: its thermal loop gain is near 0.2 at Iq.
 * Each dummy has its emitter on its base, so only its base-collector junction
 * acts, and it tracks Cbc over the HBT corners to 1% (MIM did not, and
 * over-neutralized the pair at ff with bcs HBT and wcs capacitors).
 .subckt pa_out_pair cp cn bp bn vee gnd
-xqp     cp   bp   ep   gnd  npn13G2   Nx=1
-xqn     cn   bn   en   gnd  npn13G2   Nx=1
-xrp     ep   vee  gnd       rppd      w=2u      l=0.5u
-xrn     en   vee  gnd       rppd      w=2u      l=0.5u
-xce     ep   en             cap_cmim  w=18.26u  l=18.26u
+xqp     cp   bp   e    gnd  npn13G2   Nx=1
+xqn     cn   bn   e    gnd  npn13G2   Nx=1
+xre     e    vee  gnd       rppd      w=4u      l=0.5u
 xkp     cp   bn   bn   gnd  npn13G2   Nx=1
 xkn     cn   bp   bp   gnd  npn13G2   Nx=1
 .ends pa_out_pair
@@ -25,7 +22,7 @@ xkn     cn   bp   bp   gnd  npn13G2   Nx=1
 
 .subckt pa_out base_p base_n col_p col_n vb_out rep rep_on vdd gnd vee vee_rep
 
-* --- output pair, 24 cells, 18 mA quiescent ---------------------------------
+* --- output pair, 21 cells, 18 mA quiescent -----------------------------------
 
 xu00    col_p  col_n  base_p  base_n  vee  gnd  pa_out_pair
 xu01    col_p  col_n  base_p  base_n  vee  gnd  pa_out_pair
@@ -48,11 +45,8 @@ xu17    col_p  col_n  base_p  base_n  vee  gnd  pa_out_pair
 xu18    col_p  col_n  base_p  base_n  vee  gnd  pa_out_pair
 xu19    col_p  col_n  base_p  base_n  vee  gnd  pa_out_pair
 xu20    col_p  col_n  base_p  base_n  vee  gnd  pa_out_pair
-xu21    col_p  col_n  base_p  base_n  vee  gnd  pa_out_pair
-xu22    col_p  col_n  base_p  base_n  vee  gnd  pa_out_pair
-xu23    col_p  col_n  base_p  base_n  vee  gnd  pa_out_pair
 
-* --- replica, 8 cells at the output's current density ------------------------
+* --- replica, 7 cells at the output's current density ------------------------
 
 * The same cell, interleaved with the output cells in the layout. Collectors
 * go to rep, so the replica runs at 18 mA / 3 while rep sits at VCC during a
@@ -65,7 +59,6 @@ xr03    rep    rep    rep_b   rep_b   vee_rep  gnd  pa_out_pair
 xr04    rep    rep    rep_b   rep_b   vee_rep  gnd  pa_out_pair
 xr05    rep    rep    rep_b   rep_b   vee_rep  gnd  pa_out_pair
 xr06    rep    rep    rep_b   rep_b   vee_rep  gnd  pa_out_pair
-xr07    rep    rep    rep_b   rep_b   vee_rep  gnd  pa_out_pair
 
 * --- trim-mode switch ----------------------------------------------------------
 

@@ -61,7 +61,7 @@ xbus    ob_p    ob_n    oc_p  oc_n  qb_p  qb_n  qc_p  qc_n  pa_out_bus
 xonet   oc_p    oc_n    rfout vcc   0                         pa_onet
 
 .control
-save v(rfout) i(vvcc) i(vvdd) i(vmob) v(qc_p) v(qc_n) v(xout.xu00.ep) v(xout.xu00.en)
+save v(rfout) i(vvcc) i(vvdd) i(vmob) v(qc_p) v(qc_n) v(xout.xu00.e)
 + v(xdrv.base_p) v(xdrv.base_n) v(dc_p) v(dc_n) v(qb_p) v(qb_n) v(vb_out) v(xdrv.xp0.e)
 tran 0.5p 8846.2p 0 0.5p
 linearize
@@ -70,8 +70,8 @@ let vsup = @vvcc[dc]
 let w0 = 2*pi*5.200000e+10
 let vc = v(rfout)*cos(w0*time)
 let vs = v(rfout)*sin(w0*time)
-let vcep = v(qc_p) - v(xout.xu00.ep)
-let vcen = v(qc_n) - v(xout.xu00.en)
+let vcep = v(qc_p) - v(xout.xu00.e)
+let vcen = v(qc_n) - v(xout.xu00.e)
 let vdb = v(xdrv.base_p) - v(xdrv.base_n)
 let vdc = v(dc_p) - v(dc_n)
 let vob = v(qb_p) - v(qb_n)
@@ -122,8 +122,8 @@ while k < nstep
   let g_ist = 20*log10(xob/xdc)
   let g_out = 20*log10(xoc/xob)
   let g_onet = 20*log10(xro/xoc)
-  let v_be = 1000*(mean(v(vb_out)[n1,n2]) - mean(v(xout.xu00.ep)[n1,n2]))
-  let ve_out = 1000*mean(v(xout.xu00.ep)[n1,n2])
+  let v_be = 1000*(mean(v(vb_out)[n1,n2]) - mean(v(xout.xu00.e)[n1,n2]))
+  let ve_out = 1000*mean(v(xout.xu00.e)[n1,n2])
   let ve_drv = 1000*mean(v(xdrv.xp0.e)[n1,n2])
   let vbo = 1000*mean(v(vb_out)[n1,n2])
   echo "stage $&k vin_mv $&vin g_drv_db $&g_drv g_ist_db $&g_ist g_out_db $&g_out g_onet_db $&g_onet"
