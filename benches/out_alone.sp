@@ -32,8 +32,8 @@ Vron   rep_on   0        0
 * ---------------------------------------------------------------------------
 * Emitter straps, the estimates of ip/henspan.sp for the drawn geometry
 * ---------------------------------------------------------------------------
-Rvo    vee      vee_pin  11.8m
-Rvr    vee_rep  vee_pin  33m
+Rvo    vee      vee_pin  59.5m
+Rvr    vee_rep  vee_pin  167m
 Rvp    vee_pin  0        5m
 
 * ---------------------------------------------------------------------------
@@ -49,8 +49,8 @@ XDUT   base_p base_n col_p col_n vb_out rep rep_on vdd 0 vee vee_rep  pa_out
 
 .control
 op
-let iq_ma  = 1e3 * (v(vee) - v(vee_pin)) / 11.8m
-let rep_ma = 1e3 * (v(vee_rep) - v(vee_pin)) / 33m
+let iq_ma  = 1e3 * (v(vee) - v(vee_pin)) / 59.5m
+let rep_ma = 1e3 * (v(vee_rep) - v(vee_pin)) / 167m
 echo "iq_ma = $&iq_ma"
 echo "rep_off_ma = $&rep_ma"
 

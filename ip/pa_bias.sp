@@ -29,8 +29,9 @@ XRD    edrv    gnd     gnd           rppd          w=4u    l=0.5u  b=0          
 * ---------------------------------------------------------------------------
 * Output reference, vb_out
 * ---------------------------------------------------------------------------
-* Eight output units, each a separate instance with its own ballast, so that
-* their area mismatch averages. The DAC current enters at vb_out.
+* Seven output units at 3 mA, so each runs at the 0.43 mA of one of the 42
+* output units at 18 mA. Each is a separate instance with its own ballast, so
+* that their area mismatch averages. The DAC current enters at vb_out.
 XQR1   vb_out  vb_out  eref1   gnd   npn13G2       Nx=1
 XQR2   vb_out  vb_out  eref2   gnd   npn13G2       Nx=1
 XQR3   vb_out  vb_out  eref3   gnd   npn13G2       Nx=1
@@ -38,14 +39,12 @@ XQR4   vb_out  vb_out  eref4   gnd   npn13G2       Nx=1
 XQR5   vb_out  vb_out  eref5   gnd   npn13G2       Nx=1
 XQR6   vb_out  vb_out  eref6   gnd   npn13G2       Nx=1
 XQR7   vb_out  vb_out  eref7   gnd   npn13G2       Nx=1
-XQR8   vb_out  vb_out  eref8   gnd   npn13G2       Nx=1
-XRR1   eref1   gnd     gnd           rppd          w=2u    l=0.5u  b=0                                                   ; 99.6 ohm, the ballast of an output unit
+XRR1   eref1   gnd     gnd           rppd          w=2u    l=0.5u  b=0                                                   ; 99.6 ohm, an output unit's share of its pair's 50 ohm
 XRR2   eref2   gnd     gnd           rppd          w=2u    l=0.5u  b=0
 XRR3   eref3   gnd     gnd           rppd          w=2u    l=0.5u  b=0
 XRR4   eref4   gnd     gnd           rppd          w=2u    l=0.5u  b=0
 XRR5   eref5   gnd     gnd           rppd          w=2u    l=0.5u  b=0
 XRR6   eref6   gnd     gnd           rppd          w=2u    l=0.5u  b=0
 XRR7   eref7   gnd     gnd           rppd          w=2u    l=0.5u  b=0
-XRR8   eref8   gnd     gnd           rppd          w=2u    l=0.5u  b=0
 
 .ends pa_bias

@@ -48,25 +48,26 @@ def merge(lines):
 
 
 def probe_names(lines):
-    """Name the emitters of one output pair cell as the schematic does (xu00.ep, xu00.en).
+    """Name the joined emitter of one output pair cell as the schematic does (xu00.e).
 
     Magic names a net without a label after one of its devices, and the pair
-    cells are interchangeable, so the first active p unit and the cell whose
-    bypass joins its emitter stand for xu00. The benches read Vce there."""
+    cells are interchangeable, so the first active p unit stands for xu00. The
+    benches read Vce there."""
+    header = next((line.split() for line in lines if line.lower().startswith(".subckt")), [])
+    if "col_p" not in header[2:]:
+        return lines
     npn = [fields for fields in (line.split() for line in lines)
            if len(fields) > 5 and fields[5].lower() == "npn13g2"]
     active = next((fields for fields in npn if fields[1] == "col_p" and fields[2] == "base_p"), None)
     if active is None:
-        return lines
+        raise SystemExit("merge_fingers: no npn13G2 with collector col_p and base base_p")
     emitter = active[3]
-    bypass = next((line.split() for line in lines
-                   if "cap_cmim" in line.lower().split() and emitter in line.split()[1:3]), None)
-    if bypass is None:
-        raise SystemExit("merge_fingers: the emitter %s of %s has no bypass" % (emitter, active[0]))
-    other = bypass[2] if bypass[1] == emitter else bypass[1]
-    rename = {emitter: "xu00_ep", other: "xu00_en"}
-    return [" ".join(rename.get(token, token) for token in line.split()) if line.strip() else line
-            for line in lines]
+    if not any(fields[1] == "col_n" and fields[2] == "base_n" and fields[3] == emitter
+               for fields in npn):
+        raise SystemExit("merge_fingers: the emitter %s of %s reaches no active with collector col_n"
+                         " and base base_n" % (emitter, active[0]))
+    return [" ".join("xu00_e" if token == emitter else token for token in line.split())
+            if line.strip() else line for line in lines]
 
 
 def write(devices, other, source_name, fingers, dropped, out):

@@ -11,7 +11,7 @@ MIRROR_DRAINS = "ABABABBABABBABBABABA"
 CASCODE_Y = 6.0
 PMOS_ROWS = [27.0, 34.0, 41.0]
 NPN_Y     = 10.0
-NPN_X     = [114.0 + 8.0 * k for k in range(8)]
+NPN_X     = [114.0 + 8.0 * k for k in range(7)]
 DRIVER_X  = 190.0
 
 

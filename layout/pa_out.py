@@ -7,277 +7,272 @@ from kit import Block, lanes
 # ---------------------------------------------------------------------------
 # Array
 # ---------------------------------------------------------------------------
-# Two rows of 16 pair cells face each other across the collector channel.
-# The top row is the bottom row mirrored about the channel's centre line, so
-# every cell is drawn once in the bottom row's frame. A spacer at the centre
-# carries the feeds that join the two rows.
-COLUMNS    = 16
-PITCH      = 22.0
-SPACER     = 8.0
-LENGTH     = COLUMNS * PITCH + SPACER
-CHANNEL    = 15.0               # channel centre line
-TOP_ROW    = 2 * CHANNEL        # active row of the top row
-
-# Replica cells, point-symmetric about the array's centre
-REPLICA    = {0: (1, 5, 9, 13), 1: (2, 6, 10, 14)}
+# One pair cell a column, at the least pitch the deck allows. It checks nBuLay
+# spacing (NBL.b, NBL.c) only on drawn or NWell-derived nBuLay, which the fixed
+# npn13G2 has neither of, so Act.b (0.21 um between the cells' Activ) sets the
+# pitch and the cells' pSD outlines overlap by 0.19 um.
+COLUMNS    = 28
+PITCH      = 6.51
+REPLICA    = (1, 5, 9, 13, 18, 22, 26)
+LEFT       = -3.35                      # cell outline of column 0
+RIGHT      = (COLUMNS - 1) * PITCH + 3.35
+LENGTH     = RIGHT - LEFT
 
 # ---------------------------------------------------------------------------
-# Pair cell, bottom row frame (y = 0 at the active row, channel above)
+# Column, y = 0 on the centre line between the collector buses
 # ---------------------------------------------------------------------------
-COLUMN_X   = (6.75, 15.25)      # xqp / xkp column and xqn / xkn column
-DUMMY_Y    = -7.6
-LANE       = 2.3                # side lanes beside each column
-EMITTER    = 0.9                # emitter line, inward of lane B
-TAP        = 1.6                # xqn base tap, outward of its column
-BALLAST_Y  = -22.9              # rppd body bottom edge
-MIM_X      = 1.87
-MIM_Y      = -30.26             # top edge 5 um below the lower base bus
-MIM_SIDE   = 18.26
-EP_X       = 0.5                # top plate stack, left edge of the cell
-EN_X       = 21.3               # bottom plate stack, right edge of the cell
-PLATE_Y    = -20.3
+# The top half (xkp over xqp, col_p) is drawn in the frame below. The bottom
+# half (xqn over xkn, col_n) is its point reflection about the column's
+# centre, so each base lane serves one net down the whole column. The actives
+# stand just clear of the ballast, and each collector bus covers its dummy row
+# and the collector half of its active row, which is all its stacks need.
+ROW        = 2.7                        # xqp outline, just clear of the ballast
+ACTIVE_Y   = ROW + 3.33                 # emitters of xqp and xqn
+DUMMY_Y    = ACTIVE_Y + 7.11            # emitters of xkp and xkn
+TOP        = DUMMY_Y + 3.78             # xkp outline, the array's top edge
+SETBACK    = 2.5                        # bus edge to strap
+GAP        = 2 * (4.78 + SETBACK)       # between the collector buses
+BUS_W      = TOP - GAP / 2
+BAR        = 1.13                       # collector bar above the emitter
+BASE_BAR   = 1.14                       # base bar below the emitter
+LANE       = 2.2                        # base lanes, either side of the column
+LANE_METAL = "Metal2"
+JOIN_W     = 0.4
+STEPS      = [("Metal2", "Via2"), ("Metal3", "Via3"), ("Metal4", "Via4")]
 
-# collector stacks and the replica collector line
-NEAR_Y     = 2.0
-FAR_Y      = 20.0
-REP_Y      = CHANNEL
-JOG_Y      = 5.0
+# ---------------------------------------------------------------------------
+# Middle band
+# ---------------------------------------------------------------------------
+# TopMetal1 straps run between the collector buses, vee split in two on the
+# outside and vee_rep between, so the 4.6 um of vee against 1.64 um of vee_rep
+# keeps the replica strap 2.8 times the output's resistance. The straps stand
+# back from the buses because each um takes about 1.3 fF of bus fringe off
+# each collector. The base buses lie in the two strap spaces, each on the
+# side of the other net's collector bus; rep_b and rep run under the vee
+# straps.
+VEE        = (2.48, 4.78)               # and its reflection
+VEE_REP    = (-0.82, 0.82)
+BASE_Y     = {"base_n": 1.65, "base_p": -1.65}
+BASE_W     = 1.0
+REP_B_Y    = 3.15                       # Metal5, under the upper vee strap
+REP_B_W    = 0.5
+REP_Y      = -3.0                       # Metal3, under the lower vee strap
+REP_W      = 0.6
+BALLAST_X  = 0.78                       # rppd, turned so its contacts run along y
+TIE_X      = 1.06                       # its strap contact
+PATCH      = (0.45, 1.65)               # Metal1 over the strap contact
+STACK_X    = 1.05
+STRAP_Y    = 4.0                        # output ballast stacks, in the vee straps
 
-# base buses on Metal5 between the actives and the dummies
-BASE_Y     = {"base_p": -2.2, "base_n": -6.7}
-BASE_W     = 0.5
-BASE_END   = (6.25, 4.85)       # bus ends past the first and last taps
+# ---------------------------------------------------------------------------
+# Ends
+# ---------------------------------------------------------------------------
+TIE_W      = 1.0
+TIE_GAP    = 0.4                        # pSD space to the end cells
+TIE_H      = 2 * (DUMMY_Y + 2.5)
+REP_B_X    = LEFT - 4.6
+SW_DX      = -3.0                       # switch and inverter, left of the array
+SW_DY      = -20.0
 
-# outer strip
-VEE_STACK  = -32.9
-REP_STACK  = -41.8
-REP_B_Y    = -39.6
-VEE_BAND   = (-34.3, -20.3)
-REP_BAND   = (-44.3, -39.3)
-TIE_Y      = -46.3
-
-# channel, bottom row frame
-NEAR_BUS   = (1.0, 11.0)         # clear of the MIM plates below
-FAR_BUS    = (19.0, 29.0)
+SHEET      = {"Metal4": 0.088, "TopMetal1": 0.018}
 
 
-class Frame:
-    """Local coordinates of one row; the top row is mirrored in y."""
+class Half:
+    """One half column: the top half as drawn, the bottom half reflected."""
 
-    def __init__(self, block, y0, flip):
+    def __init__(self, block, x0, flip, sign):
         self.b = block
-        self.x0 = 0.0
-        self.y0 = y0
-        self.flip = flip
-
-    def at(self, x0):
         self.x0 = x0
-        return self
+        self.flip = flip
+        self.sign = sign
 
     def x(self, x):
-        return self.x0 + x
+        return self.x0 + self.flip * self.sign * x
 
     def y(self, y):
-        return self.y0 - y if self.flip else self.y0 + y
+        return self.sign * y
 
     def box(self, layer, x1, y1, x2, y2):
         self.b.box(layer, self.x(x1), self.y(y1), self.x(x2), self.y(y2))
 
-    def hwire(self, layer, x1, x2, y, width):
-        self.box(layer, x1, y - width / 2, x2, y + width / 2)
+    def via(self, x, y, bottom, top, columns=1):
+        self.b.via(self.x(x), self.y(y), bottom, top, columns)
 
-    def vwire(self, layer, x, y1, y2, width):
-        self.box(layer, x - width / 2, y1, x + width / 2, y2)
+    def npn(self, y):
+        self.b.npn13g2(self.x0, self.y(y), mirror=self.sign < 0)
 
-    def via(self, x, y, bottom, top, columns=1, rows=1):
-        self.b.via(self.x(x), self.y(y), bottom, top, columns, rows)
-
-    def pcell(self, name, x, y, **params):
-        self.b.pcell(name, self.x(x), self.y(y), mirror=self.flip, **params)
-
-    def npn(self, x, y):
-        self.b.npn13g2(self.x(x), self.y(y), mirror=self.flip)
-
-    def label(self, layer, text, x, y):
-        self.b.label(layer, text, self.x(x), self.y(y))
+    def stack(self, y, top):
+        """Via stack from the collector bar at y, each level a step away from the emitter."""
+        # A stack centred on the bar puts its Metal2 pad 0.26 um from the
+        # emitter and its TopMetal1 pad over it, about 0.1 fF more from each
+        # collector to an emitter or, on a dummy, to the other base.
+        self.box("Via1", -0.095, y - 0.095, 0.095, y + 0.095)
+        for level, (metal, via) in enumerate(STEPS):
+            base = y - 0.1 + 0.25 * level
+            self.box(metal, -0.15, base, 0.15, base + 0.5)
+            if metal == top:
+                return
+            self.box(via, -0.095, base + 0.28, 0.095, base + 0.47)
+        pad = y + 0.55 + 0.31
+        self.box("Metal5", -0.31, pad - 0.31, 0.31, pad + 0.31)
+        self.box("TopVia1", -0.21, pad - 0.21, 0.21, pad + 0.21)
+        top_via = pad + 0.29
+        self.box("TopMetal1", -0.95, top_via - 0.95, 0.95, top_via + 0.95)
+        self.box("TopVia2", -0.45, top_via - 0.45, 0.45, top_via + 0.45)
+        self.box("TopMetal2", -1.0, top_via - 1.0, 1.0, top_via + 1.0)
 
 
 def column_x(k):
-    return k * PITCH + (SPACER if k >= COLUMNS // 2 else 0.0)
+    return k * PITCH
+
+
+def column_flip(k):
+    """Odd columns are mirrored, so neighbouring lanes carry the same base."""
+    return 1 if k % 2 == 0 else -1
+
+
+def ballast_side(k):
+    """Side of the ballast's strap contact: beside base_n's lane in one pair of
+    columns, beside base_p's in the next, so the two bases see the same."""
+    return column_flip(k) * (1 if (k // 2) % 2 == 0 else -1)
 
 
 def draw_pa_out():
     b = Block("pa_out")
-    rows = [Frame(b, 0.0, False), Frame(b, TOP_ROW, True)]
 
-    # ---- pair cells ---------------------------------------------------------
-    for r, frame in enumerate(rows):
-        near = "col_p" if r == 0 else "col_n"
-        for k in range(COLUMNS):
-            replica = k in REPLICA[r]
-            _pair(frame.at(column_x(k)), replica, near)
+    # ---- pair cells -----------------------------------------------------------
+    for k in range(COLUMNS):
+        _column(b, column_x(k), column_flip(k), ballast_side(k), k in REPLICA)
 
-    # ---- row buses ------------------------------------------------------------
-    for frame in rows:
-        frame.at(0.0)
-        for y in BASE_Y.values():
-            frame.hwire("Metal5", BASE_END[0], LENGTH - BASE_END[1], y, BASE_W)
-        frame.hwire("Metal3", -6.5, LENGTH, REP_B_Y, 0.6)
-        frame.box("TopMetal2", 0.0, VEE_BAND[0], LENGTH, VEE_BAND[1])
-        frame.box("TopMetal2", 0.0, REP_BAND[0], LENGTH, REP_BAND[1])
-        b.pcell("ptap1", -1.7, frame.y(TIE_Y) - 0.5, w="%gu" % (LENGTH + 1.7), l="1u")
+    # ---- buses and straps ------------------------------------------------------
+    b.box("TopMetal2", LEFT, GAP / 2, RIGHT, TOP)
+    b.box("TopMetal2", LEFT, -TOP, RIGHT, -GAP / 2)
+    b.box("TopMetal1", LEFT, VEE[0], RIGHT, VEE[1])
+    b.box("TopMetal1", LEFT, -VEE[1], RIGHT, -VEE[0])
+    b.box("TopMetal1", LEFT, VEE_REP[0], RIGHT, VEE_REP[1])
+    for y in BASE_Y.values():
+        b.box("Metal4", LEFT, y - BASE_W / 2, RIGHT, y + BASE_W / 2)
+    b.box("Metal5", REP_B_X - 0.3, REP_B_Y - REP_B_W / 2, RIGHT, REP_B_Y + REP_B_W / 2)
+    b.box("Metal3", LEFT, REP_Y - REP_W / 2, RIGHT, REP_Y + REP_W / 2)
 
-    # ---- collector buses and the replica collector line between them ------------
-    # Metal2 keeps it far from the buses; Metal4 takes it over the spacer's base links.
-    spacer = column_x(COLUMNS // 2) - SPACER
-    b.hwire("Metal2", -3.5, spacer - 1.0, REP_Y, 1.0)
-    b.hwire("Metal2", spacer + SPACER + 1.0, LENGTH - 20.0, REP_Y, 1.0)
-    b.hwire("Metal4", spacer - 1.0, spacer + SPACER + 1.0, REP_Y, 1.0)
-    for x in (spacer - 1.0, spacer + SPACER + 1.0):
-        b.via(x, REP_Y, "Metal2", "Metal4")
-    b.box("TopMetal2", 0.0, NEAR_BUS[0], LENGTH, NEAR_BUS[1])
-    b.box("TopMetal2", 0.0, FAR_BUS[0], LENGTH, FAR_BUS[1])
+    # ---- ports, at the centre of each bus ----------------------------------------
+    centre = (LEFT + RIGHT) / 2
+    b.label("TopMetal2", "col_p", centre, TOP - BUS_W / 2)
+    b.label("TopMetal2", "col_n", centre, -TOP + BUS_W / 2)
+    b.label("Metal4", "base_p", centre, BASE_Y["base_p"])
+    b.label("Metal4", "base_n", centre, BASE_Y["base_n"])
+    b.label("TopMetal1", "vee", centre, sum(VEE) / 2)
+    b.label("TopMetal1", "vee", centre, -sum(VEE) / 2)
+    b.label("TopMetal1", "vee_rep", centre, 0.0)
+    b.label("Metal3", "rep", centre, REP_Y)
+    b.label("Metal5", "rep_b", centre, REP_B_Y)
 
-    # ---- centre feeds ---------------------------------------------------------------
-    _centre(b, rows)
-
-    # ---- replica switch and rep_on inverter -----------------------------------------
-    _switch(b, rows)
+    # ---- ends -----------------------------------------------------------------------
+    _ends(b)
+    _switch(b)
+    _report(b)
     return b
 
 
-def _pair(f, replica, near):
-    """One pa_out_pair: actives over dummies, ballasts, MIM, stubs to the buses."""
-    for side, xc in zip("pn", COLUMN_X):
-        out = -1 if side == "p" else 1
-        lane_a = xc + out * LANE
-        lane_b = xc - out * LANE
-        f.npn(xc, 0.0)
-        f.npn(xc, DUMMY_Y)
+def _column(b, x0, flip, side, replica):
+    """One pa_out_pair: both halves, the emitter join, ballast, lanes and taps."""
+    for sign in (1, -1):
+        _half(Half(b, x0, flip, sign), replica)
+    lane_n = x0 + flip * LANE
+    lane_p = x0 - flip * LANE
 
-        # dummy emitter onto its base, the via enclosed below the base bar
-        f.box("Metal2", xc - 0.3, DUMMY_Y - 1.29, xc + 0.3, DUMMY_Y - 0.5)
-        f.box("Via1", xc - 0.095, DUMMY_Y - 1.235, xc + 0.095, DUMMY_Y - 1.045)
-        f.box("Metal1", xc - 0.3, DUMMY_Y - 1.45, xc + 0.3, DUMMY_Y - 1.02)
+    # emitter join and base lanes, the whole column
+    b.box("Metal2", x0 - JOIN_W / 2, -ACTIVE_Y, x0 + JOIN_W / 2, ACTIVE_Y)
+    b.box(LANE_METAL, lane_n - 0.15, -(ACTIVE_Y - BASE_BAR), lane_n + 0.15, DUMMY_Y - BASE_BAR)
+    b.box(LANE_METAL, lane_p - 0.15, -(DUMMY_Y - BASE_BAR), lane_p + 0.15, ACTIVE_Y - BASE_BAR)
 
-        # bases
-        if replica:
-            _replica_bases(f, xc, lane_a)
-        elif side == "p":
-            f.box("Metal1", xc - 0.3, BASE_Y["base_p"] - 0.3, xc + 0.3, -1.02)
-            f.via(xc, BASE_Y["base_p"], "Metal1", "Metal5")
-            f.box("Metal2", xc - 0.3, DUMMY_Y, xc + 0.3, BASE_Y["base_n"])
-            f.via(xc, BASE_Y["base_n"], "Metal2", "Metal5")
-        else:
-            tap = xc + out * TAP
-            f.box("Metal1", xc, -1.26, tap + 0.15, -1.02)
-            f.vwire("Metal1", tap, BASE_Y["base_n"], -1.14, 0.3)
-            f.via(tap, BASE_Y["base_n"], "Metal1", "Metal5")
-            f.box("Metal2", xc - 0.3, DUMMY_Y, xc + 0.3, BASE_Y["base_p"])
-            f.via(xc, BASE_Y["base_p"], "Metal2", "Metal5")
+    # ballast: e contact under the join, the other to the straps
+    b.pcell("rppd", x0 + (BALLAST_X if side > 0 else BALLAST_X - TIE_X), -2.0, rotation=90,
+            w="4u", l="0.5u", b=0)
+    for k in range(9):
+        b.via(x0, 0.41 * (k - 4), "Metal1", "Metal2")
+    patch = sorted(x0 + side * x for x in PATCH)
+    stack_x = x0 + side * STACK_X
 
-        # dummy collector up lane B to the active collector
-        f.box("Metal1", min(xc, lane_b), DUMMY_Y + 1.01, max(xc, lane_b), DUMMY_Y + 1.25)
-        f.vwire("Metal1", lane_b, DUMMY_Y + 1.01, 1.25, 0.6)
-        f.box("Metal1", min(xc, lane_b), 1.01, max(xc, lane_b), 1.25)
-
-        # emitter to its ballast, and to its MIM plate at the cell's edge
-        emitter = lane_b - out * EMITTER
-        contact = BALLAST_Y + 0.78
-        f.via(xc, 0.0, "Metal2", "Metal3")
-        f.hwire("Metal3", xc, emitter, 0.0, 0.6)
-        f.vwire("Metal3", emitter, contact, 0.0, 0.6)
-        f.hwire("Metal3", emitter, lane_b, contact, 0.6)
-        f.pcell("rppd", lane_b - 1.0, BALLAST_Y, w="2u", l="0.5u", b=0)
-        f.via(lane_b, contact, "Metal1", "Metal3")
-        plate_x = EP_X if side == "p" else EN_X
-        f.hwire("Metal3", emitter, plate_x, PLATE_Y, 0.6)
-
-        # ballast to its strap
-        stack = REP_STACK if replica else VEE_STACK
-        f.box("Metal1", lane_b - 0.98, stack, lane_b + 0.98, BALLAST_Y - 0.13)
-        f.via(lane_b, stack, "Metal1", "TopMetal2")
-
-        # collector: a stack into the bus above it, or a Metal3 stub across the channel
-        f.box("Metal1", xc - 0.925, 1.01, xc + 0.925, NEAR_Y + 0.35)
-        if not replica and (side == "p") == (near == "col_p"):
-            f.via(xc, NEAR_Y, "Metal1", "TopMetal2")
-        elif replica:
-            # jogged onto lane B, clear of the facing cell's stub in this column
-            f.via(xc, NEAR_Y, "Metal1", "Metal3")
-            f.vwire("Metal3", xc, NEAR_Y, JOG_Y + 0.5, 1.0)
-            f.hwire("Metal3", xc, lane_b, JOG_Y, 1.0)
-            f.vwire("Metal3", lane_b, JOG_Y - 0.5, REP_Y, 1.0)
-            f.via(lane_b, REP_Y, "Metal2", "Metal3")
-        else:
-            f.via(xc, NEAR_Y, "Metal1", "Metal3")
-            f.vwire("Metal3", xc, NEAR_Y, FAR_Y, 1.0)
-            f.via(xc, FAR_Y, "Metal3", "TopMetal2")
-
-    # emitter bypass, top plate (ep) by TopMetal1 on the left, bottom plate (en) by Metal5
-    f.pcell("cmim", MIM_X, MIM_Y, w="18.26u", l="18.26u")
-    f.via(EP_X, PLATE_Y, "Metal3", "TopMetal1")
-    f.box("TopMetal1", EP_X - 0.95, PLATE_Y - 0.95, MIM_X + 0.75, PLATE_Y + 0.95)
-    f.via(EN_X, PLATE_Y, "Metal3", "Metal5")
-    f.box("Metal5", MIM_X + MIM_SIDE + 0.3, PLATE_Y - 0.5, EN_X + 0.35, PLATE_Y + 0.5)
+    # Each via is 9 ohm (the kit's ITF), so output and replica ballasts reach
+    # their straps through equal counts: 12 vias a level and two TopVia1,
+    # as one 3 by 4 array into vee_rep or two 3 by 2 arrays into vee.
+    if replica:
+        b.box("Metal1", patch[0], -1.98, patch[1], 1.98)
+        _ballast_stack(b, stack_x, 0.0, 4, 2)
+        reach = DUMMY_Y + BAR + 0.4
+        b.box("Metal3", x0 - 0.15, -reach, x0 + 0.15, reach)
+        for x in (lane_n, lane_p):
+            b.via(x, REP_B_Y, LANE_METAL, "Metal5")
+    else:
+        b.box("Metal1", patch[0], -STRAP_Y - 0.4, patch[1], STRAP_Y + 0.4)
+        for y in (STRAP_Y, -STRAP_Y):
+            _ballast_stack(b, stack_x, y, 2, 1)
+        b.via(lane_n, BASE_Y["base_n"], LANE_METAL, "Metal4", 1, 2)
+        b.via(lane_p, BASE_Y["base_p"], LANE_METAL, "Metal4", 1, 2)
 
 
-def _replica_bases(f, xc, lane_a):
-    """Both replica bases down to the rep_b line in the outer strip, on Metal1."""
-    f.box("Metal1", min(xc, lane_a), -1.26, max(xc, lane_a), -1.02)
-    f.vwire("Metal1", lane_a, REP_B_Y, -1.14, 0.6)
-    f.via(lane_a, REP_B_Y, "Metal1", "Metal3", 2, 1)
-    f.box("Metal1", xc - 0.975, DUMMY_Y - 1.6, xc + 0.975, DUMMY_Y - 1.02)
-    f.vwire("Metal1", xc, REP_B_Y, DUMMY_Y - 1.6, 0.6)
-    f.via(xc, REP_B_Y, "Metal1", "Metal3", 2, 1)
+def _ballast_stack(b, x, y, rows, top_vias):
+    """Via array from the ballast's Metal1 to a TopMetal1 strap, three vias wide."""
+    columns = [x - 0.41, x, x + 0.41]
+    levels = [y + 0.41 * (i - (rows - 1) / 2) for i in range(rows)]
+    for via in ("Via1", "Via2", "Via3", "Via4"):
+        for vx in columns:
+            for vy in levels:
+                b.box(via, vx - 0.095, vy - 0.095, vx + 0.095, vy + 0.095)
+    half_x = 0.41 + 0.145
+    half_y = 0.41 * (rows - 1) / 2 + 0.145
+    for metal in ("Metal2", "Metal3", "Metal4"):
+        b.box(metal, x - half_x, y - half_y, x + half_x, y + half_y)
+    tops = [x] if top_vias == 1 else [x - 0.42, x + 0.42]
+    pad_x = max(half_x, tops[-1] - x + 0.31)
+    pad_y = max(half_y, 0.31)
+    b.box("Metal5", x - pad_x, y - pad_y, x + pad_x, y + pad_y)
+    for tx in tops:
+        b.box("TopVia1", tx - 0.21, y - 0.21, tx + 0.21, y + 0.21)
 
 
-def _centre(b, rows):
-    """Spacer feeds: base links on Metal2, port labels."""
-    left = column_x(COLUMNS // 2) - SPACER
-    bottom, top = rows
+def _half(h, replica):
+    """Active and dummy of one side, with their collector stacks and base taps."""
+    h.npn(ACTIVE_Y)
+    h.npn(DUMMY_Y)
 
-    # The straps of the two rows are not linked here. A narrow link across the
-    # spacer would drop several mV between the rows and upset the replica
-    # ratio, so each row's strap carries its own label and the macro's ground
-    # plane joins them.
+    # dummy emitter onto its base, the via enclosed below the base bar
+    h.box("Metal2", -0.3, DUMMY_Y - 1.29, 0.3, DUMMY_Y - 0.5)
+    h.box("Via1", -0.095, DUMMY_Y - 1.235, 0.095, DUMMY_Y - 1.045)
+    h.box("Metal1", -0.3, DUMMY_Y - 1.45, 0.3, DUMMY_Y - 1.02)
 
-    # base links across the channel, narrow and on Metal2 to keep them off the collector buses
-    for net, x in (("base_p", left + 2.4), ("base_n", left + 6.4)):
-        y = BASE_Y[net]
-        b.vwire("Metal2", x, bottom.y(y), top.y(y), 0.6)
-        for row in rows:
-            b.via(x, row.y(y), "Metal2", "Metal5")
+    # base bars out to the lanes: the active's inward, the dummy's outward
+    h.box("Metal1", -LANE - 0.4, ACTIVE_Y - 1.26, -0.9, ACTIVE_Y - 1.02)
+    h.via(-LANE, ACTIVE_Y - BASE_BAR, "Metal1", LANE_METAL, 2)
+    h.box("Metal1", 0.9, DUMMY_Y - 1.26, LANE + 0.4, DUMMY_Y - 1.02)
+    h.via(LANE, DUMMY_Y - BASE_BAR, "Metal1", LANE_METAL, 2)
 
-    # ports, at the centre of each bus
-    centre = LENGTH / 2
-    b.label("Metal5", "base_p", centre, BASE_Y["base_p"])
-    b.label("Metal5", "base_n", centre, BASE_Y["base_n"])
-    b.label("TopMetal2", "col_p", centre, sum(NEAR_BUS) / 2)
-    b.label("TopMetal2", "col_n", centre, sum(FAR_BUS) / 2)
-    for row in rows:
-        b.label("TopMetal2", "vee", centre, row.y(sum(VEE_BAND) / 2))
-        b.label("TopMetal2", "vee_rep", centre, row.y(sum(REP_BAND) / 2))
+    # collectors straight up into the bus, or onto the replica's own line
+    if replica:
+        for y in (ACTIVE_Y, DUMMY_Y):
+            h.stack(y + BAR, "Metal3")
+    else:
+        for y in (ACTIVE_Y, DUMMY_Y):
+            h.stack(y + BAR, "TopMetal2")
 
 
-def _switch(b, rows):
-    """xsw, xpd and the rep_on inverter at the left end, with the rep and rep_b joins."""
-    bottom, top = rows
+def _ends(b):
+    """Substrate ties at both ends, and the rep_b drop at the left."""
+    for x in (LEFT - TIE_GAP - TIE_W, RIGHT + TIE_GAP):
+        b.pcell("ptap1", x, -TIE_H / 2, w="%gu" % TIE_W, l="%gu" % TIE_H)
+    b.label("Metal1", "gnd", LEFT - TIE_GAP - TIE_W / 2, 0.0)
 
-    b.label("Metal2", "rep", -3.0, REP_Y)
+    b.via(REP_B_X, REP_B_Y, "Metal2", "Metal5")
 
-    # rep_b: replica base lines joined at the end
-    b.vwire("Metal2", -6.0, bottom.y(REP_B_Y), top.y(REP_B_Y), 0.6)
-    for row in rows:
-        b.via(-6.0, row.y(REP_B_Y), "Metal2", "Metal3")
 
-    # gnd: both substrate ties
-    b.vwire("Metal1", -1.2, bottom.y(TIE_Y), top.y(TIE_Y), 0.8)
-    b.label("Metal1", "gnd", LENGTH / 2, TIE_Y)
+def _switch(b):
+    """xsw, xpd and the rep_on inverter at the left end."""
+    dx, dy = SW_DX, SW_DY
 
     # xsw, 40 fingers of 10 um, body on vb_out
-    x, y = -32.0, 12.0
-    b.box("NWell", x - 2.0, y - 4.4, -9.8, y + 11.6)
+    x, y = -32.0 + dx, 12.0 + dy
+    b.box("NWell", x - 2.0, y - 4.4, -9.8 + dx, y + 11.6)
     b.pcell("ntap1", x - 1.0, y - 3.8, w="21u", l="1u")
     sw = b.mos("pmos", x, y, 400.0, 0.13, 40,
                ["vb_out" if i % 2 == 0 else "rep_b" for i in range(41)],
@@ -289,42 +284,75 @@ def _switch(b, rows):
     for tap_x in (x - 0.5, x + 1.5, x + 3.5):
         b.via(tap_x, y - 3.3, "Metal1", "Metal2")
     b.label("Metal2", "vb_out", x - 3.0, y)
+
+    # rep_b: the lane out to the drop onto the array's Metal5 line
     rep_b_y = sum(sw.lanes["rep_b"]) / 2
-    b.hwire("Metal2", sw.right, -6.0, rep_b_y, 0.8)
+    b.hwire("Metal2", sw.right, REP_B_X, rep_b_y, 0.8)
+    b.vwire("Metal2", REP_B_X, rep_b_y, REP_B_Y, 0.8)
 
     # rep_g: gate strap out past the device
-    gate_x = -10.0
+    gate_x = -10.0 + dx
     b.hwire("Metal1", sw.gates[-1], gate_x, sw.gate_y, 0.28)
     b.via(gate_x, sw.gate_y, "Metal1", "Metal2")
 
     # xpd, replica bases to ground while rep_on is low
-    pd = b.mos("nmos", -22.0, 26.0, 2.0, 0.13, 1, ["rep_b", "gnd"], [("rep_b", 0.8, 1.2)],
+    pd = b.mos("nmos", -22.0 + dx, 26.0 + dy, 2.0, 0.13, 1, ["rep_b", "gnd"], [("rep_b", 0.8, 1.2)],
                ["rep_g"], bottom=True)
-    b.vwire("Metal2", pd.strips[0], rep_b_y, 27.0, 0.3)
+    b.vwire("Metal2", pd.strips[0], rep_b_y, 27.0 + dy, 0.3)
     b.vwire("Metal1", pd.gate_centre(0), sw.gate_y, pd.gate_y, 0.26)
 
     # rep_on inverter
-    n = b.mos("nmos", -18.0, 26.0, 1.0, 0.13, 1, ["gnd", "rep_g"], [("rep_g", 0.3, 0.7)], ["rep_on"])
-    b.box("NWell", -19.5, 30.2, -15.5, 36.0)
-    p = b.mos("pmos", -18.0, 31.0, 2.0, 0.13, 1, ["vdd", "rep_g"], [("rep_g", 0.8, 1.2)],
+    n = b.mos("nmos", -18.0 + dx, 26.0 + dy, 1.0, 0.13, 1, ["gnd", "rep_g"], [("rep_g", 0.3, 0.7)],
+              ["rep_on"])
+    b.box("NWell", -19.5 + dx, 30.2 + dy, -15.5 + dx, 36.0 + dy)
+    p = b.mos("pmos", -18.0 + dx, 31.0 + dy, 2.0, 0.13, 1, ["vdd", "rep_g"], [("rep_g", 0.8, 1.2)],
               ["rep_on"], bottom=True)
-    b.pcell("ntap1", -18.5, 34.3, w="2u", l="1u")
-    b.box("Metal1", p.strips[0] - 0.08, 33.0, p.strips[0] + 0.08, 34.4)
-    b.label("Metal1", "vdd", -17.5, 34.8)
+    b.pcell("ntap1", -18.5 + dx, 34.3 + dy, w="2u", l="1u")
+    b.box("Metal1", p.strips[0] - 0.08, 33.0 + dy, p.strips[0] + 0.08, 34.4 + dy)
+    b.label("Metal1", "vdd", -17.5 + dx, 34.8 + dy)
     b.vwire("Metal1", n.gate_centre(0), n.gate_y, p.gate_y, 0.26)
-    b.via(n.gate_centre(0), 29.0, "Metal1", "Metal3")
-    b.hwire("Metal3", -25.0, n.gate_centre(0), 29.0, 0.6)
-    b.label("Metal3", "rep_on", -25.0, 29.0)
+    b.via(n.gate_centre(0), 29.0 + dy, "Metal1", "Metal3")
+    b.hwire("Metal3", -25.0 + dx, n.gate_centre(0), 29.0 + dy, 0.6)
+    b.label("Metal3", "rep_on", -25.0 + dx, 29.0 + dy)
 
-    out_x = -16.8
-    b.hwire("Metal2", n.right, out_x, 26.5, 0.4)
-    b.hwire("Metal2", p.right, out_x, 32.0, 0.4)
-    b.vwire("Metal2", out_x, 24.0, 32.0, 0.4)
-    b.hwire("Metal2", out_x, gate_x, 24.0, 0.4)
-    b.vwire("Metal2", gate_x, sw.gate_y, 24.0, 0.4)
+    out_x = -16.8 + dx
+    b.hwire("Metal2", n.right, out_x, 26.5 + dy, 0.4)
+    b.hwire("Metal2", p.right, out_x, 32.0 + dy, 0.4)
+    b.vwire("Metal2", out_x, 24.0 + dy, 32.0 + dy, 0.4)
+    b.hwire("Metal2", out_x, gate_x, 24.0 + dy, 0.4)
+    b.vwire("Metal2", gate_x, sw.gate_y, 24.0 + dy, 0.4)
 
-    # ground for xpd and xin, tied to the array's substrate strap
-    b.pcell("ptap1", -20.6, 26.0, w="1u", l="1u")
-    b.hwire("Metal1", pd.strips[1], n.strips[0], 26.5, 0.3)
-    b.vwire("Metal1", -20.1, 24.8, 26.5, 0.3)
-    b.hwire("Metal1", -20.1, -1.2, 24.8, 0.3)
+    # ground for xpd and xin, run to the array's left tie
+    b.pcell("ptap1", -20.6 + dx, 26.0 + dy, w="1u", l="1u")
+    b.hwire("Metal1", pd.strips[1], n.strips[0], 26.5 + dy, 0.3)
+    b.vwire("Metal1", -20.1 + dx, 24.8 + dy, 26.5 + dy, 0.3)
+    b.hwire("Metal1", -20.1 + dx, LEFT - TIE_GAP - TIE_W / 2, 24.8 + dy, 0.3)
+
+
+def _report(b):
+    """Print the geometry that the bus and strap estimates use."""
+    replica = [column_x(k) for k in REPLICA]
+    output = [column_x(k) for k in range(COLUMNS) if k not in REPLICA]
+    centre_r = sum(replica) / len(replica)
+    centre_o = sum(output) / len(output)
+    vee_w = 2 * (VEE[1] - VEE[0])
+    rep_w = VEE_REP[1] - VEE_REP[0]
+    block = b.top.dbbox()
+    rows = [
+        ("column pitch", "%.2f um" % PITCH),
+        ("array", "%.1f by %.1f um (block %.1f by %.1f um)"
+         % (LENGTH, 2 * TOP, block.width(), block.height())),
+        ("collector buses", "TopMetal2, %.1f um long, %.2f um wide, %.2f um apart, %.2f um centre to centre"
+         % (LENGTH, BUS_W, GAP, GAP + BUS_W)),
+        ("collector feed", "%.2f um, centre line to top edge" % TOP),
+        ("base buses", "Metal4, %.1f um long, %.1f um wide, %.2f um centre to centre, %.1f ohm end to end"
+         % (LENGTH, BASE_W, BASE_Y["base_n"] - BASE_Y["base_p"], SHEET["Metal4"] * LENGTH / BASE_W)),
+        ("vee strap", "TopMetal1, 2 x %.2f um wide, %.1f um long, %.0f mohm end to end"
+         % (vee_w / 2, LENGTH, 1e3 * SHEET["TopMetal1"] * LENGTH / vee_w)),
+        ("vee_rep strap", "TopMetal1, %.2f um wide, %.1f um long, %.0f mohm end to end, %.2f times vee"
+         % (rep_w, LENGTH, 1e3 * SHEET["TopMetal1"] * LENGTH / rep_w, vee_w / rep_w)),
+        ("centroids", "output %.2f um, replica %.2f um, %.3f pitch apart"
+         % (centre_o, centre_r, abs(centre_o - centre_r) / PITCH)),
+    ]
+    for name, text in rows:
+        print("pa_out: %-16s %s" % (name, text))

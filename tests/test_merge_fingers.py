@@ -60,27 +60,37 @@ def test_garbled_width_fails():
 ARRAY = """\
 .subckt pa_out base_p base_n col_p col_n vee gnd
 X0 col_p base_n base_n gnd npn13g2 nx=1
-X1 col_p base_p emitter_ gnd npn13g2 nx=1
-X2 col_n base_n emitter gnd npn13g2 nx=1
-X3 emitter emitter_ cap_cmim l=18.26u w=18.26u
-X4 emitter_ vee gnd rppd l=0.5u w=2u b=0
-Cw0 base_p emitter_ 1e-16
+X1 rep rep_b emitter_ gnd npn13g2 nx=1
+X2 col_p base_p emitter gnd npn13g2 nx=1
+X3 col_n base_n emitter gnd npn13g2 nx=1
+X4 emitter vee gnd rppd l=0.5u w=4u b=0
+Cw0 base_p emitter 1e-16
 .ends pa_out
 """.splitlines()
 
 
-def test_first_active_cell_gets_the_schematic_emitter_names():
+def test_first_active_cell_gets_the_schematic_emitter_name():
     lines = probe_names(ARRAY)
-    assert "X1 col_p base_p xu00_ep gnd npn13g2 nx=1" in lines
-    assert "X2 col_n base_n xu00_en gnd npn13g2 nx=1" in lines
-    assert "X3 xu00_en xu00_ep cap_cmim l=18.26u w=18.26u" in lines
-    assert "Cw0 base_p xu00_ep 1e-16" in lines
-    # the dummy, whose base is its emitter, is not taken for the active unit
+    assert "X2 col_p base_p xu00_e gnd npn13g2 nx=1" in lines
+    assert "X3 col_n base_n xu00_e gnd npn13g2 nx=1" in lines
+    assert "X4 xu00_e vee gnd rppd l=0.5u w=4u b=0" in lines
+    assert "Cw0 base_p xu00_e 1e-16" in lines
+    # neither the dummy, whose base is its emitter, nor a replica unit is taken
     assert "X0 col_p base_n base_n gnd npn13g2 nx=1" in lines
+    assert "X1 rep rep_b emitter_ gnd npn13g2 nx=1" in lines
 
 
-def test_array_without_bypass_fails_and_other_blocks_pass_unchanged():
-    with pytest.raises(SystemExit, match="no bypass"):
-        probe_names([line for line in ARRAY if not line.startswith("X3")])
+def test_array_without_joined_emitters_fails():
+    split = [line.replace("X3 col_n base_n emitter ", "X3 col_n base_n emitter__ ") for line in ARRAY]
+    with pytest.raises(SystemExit, match="reaches no active"):
+        probe_names(split)
+    with pytest.raises(SystemExit, match="no npn13G2 with collector col_p"):
+        probe_names([line for line in ARRAY if not line.startswith("X2")])
+
+
+def test_other_blocks_pass_unchanged():
     plain = NETLIST.splitlines()
     assert probe_names(plain) == plain
+    bias = [".subckt pa_bias iref vbp vb_out vb_drv vdd gnd",
+            "X0 vb_out vb_out eref1 gnd npn13g2 nx=1", ".ends pa_bias"]
+    assert probe_names(bias) == bias
