@@ -2,7 +2,7 @@
 # pa_bias.py    IREF mirror and HBT references, drawn
 # ============================================================================
 
-from kit import Block, lanes
+from kit import LAYERS, Block, db, lanes
 
 # Mirror drains, one strip for two fingers: 9 for XMN1 (A), 11 for XMN2 (B).
 # No two A strips touch, and the two centroids lie 0.1 strip apart.
@@ -13,6 +13,20 @@ PMOS_ROWS = [27.0, 34.0, 41.0]
 NPN_Y     = 10.0
 NPN_X     = [114.0 + 8.0 * k for k in range(7)]
 DRIVER_X  = 190.0
+
+# ---------------------------------------------------------------------------
+# Reference emitter paths
+# ---------------------------------------------------------------------------
+# Extraction is capacitance only, so the vias in series with each ballast must
+# match the output array's by construction. An output pair reaches its vee
+# strap through 5.1 ohm of vias (9 Via1, then 12 a level and two TopVia1),
+# which each of its units at half the pair's current sees as 10.2 ohm. A
+# reference unit gets 10.1 ohm and XQD 5.1 ohm, as a driver unit drawn on
+# the same stacks would. The ballasts' ground ends stay on Metal1.
+VIA_OHMS  = 9.0                         # Via1 and Via2, the kit's ITF
+UNIT      = {"ballast": 2.0, "emitter": (4, 2), "stack": 2, "drop": 0.8}
+DRIVER    = {"ballast": 4.0, "emitter": (3, 2), "stack": 5, "drop": 1.6}
+BALLAST_Y = 0.78                        # rppd contact on the emitter side
 
 
 def draw_pa_bias():
@@ -110,14 +124,14 @@ def draw_pa_bias():
     # ---- HBT references -------------------------------------------------------
     top_bus, base_bus = NPN_Y + 6.0, NPN_Y - 5.0
     for x in NPN_X:
-        _npn_with_ballast(b, x, top_bus, base_bus, 2.0, tie_y)
+        _npn_with_ballast(b, x, top_bus, base_bus, UNIT, tie_y)
     b.hwire("Metal1", 109.0, NPN_X[-1], top_bus, 0.6)
     b.hwire("Metal1", 109.0, NPN_X[-1], base_bus, 0.6)
     b.vwire("Metal1", 109.0, base_bus, top_bus, 0.6)
     b.label("Metal1", "vb_out", 109.0, NPN_Y)
 
     # driver reference, diode-connected on its own loop
-    _npn_with_ballast(b, DRIVER_X, top_bus, base_bus, 4.0, tie_y)
+    _npn_with_ballast(b, DRIVER_X, top_bus, base_bus, DRIVER, tie_y)
     b.hwire("Metal1", DRIVER_X, DRIVER_X + 5.0, top_bus, 0.6)
     b.hwire("Metal1", DRIVER_X, DRIVER_X + 5.0, base_bus, 0.6)
     b.vwire("Metal1", DRIVER_X + 5.0, base_bus, top_bus, 0.6)
@@ -129,19 +143,41 @@ def draw_pa_bias():
     b.label("Metal3", "vb_drv", DRIVER_X + 5.0, 20.0)
 
     b.label("Metal1", "gnd", 50.0, tie_y)
+    _report(b)
     return b
 
 
-def _npn_with_ballast(b, x, top_bus, base_bus, width, tie_y):
+def _npn_with_ballast(b, x, top_bus, base_bus, path, tie_y):
     """Diode-connected npn13G2 over its rppd ballast; collector and base run to the buses."""
+    width = path["ballast"]
     npn = b.npn13g2(x, NPN_Y)
     b.box("Metal1", x - 0.925, npn["collector_y"] - 0.12, x + 0.925, top_bus)
     b.box("Metal1", x - 0.975, npn["base_y"] + 0.12, x + 0.975, base_bus)
     b.pcell("rppd", x - width / 2, 0.0, w="%gu" % width, l="0.5u", b=0)
-    b.vwire("Metal3", x, 0.78, NPN_Y)
-    b.via(x, NPN_Y, "Metal2", "Metal3")
-    b.via(x, 0.78, "Metal1", "Metal3")
+    b.vwire("Metal3", x, BALLAST_Y, NPN_Y, path["drop"])
+    b.via(x, NPN_Y, "Metal2", "Metal3", *path["emitter"])
+    b.via(x, BALLAST_Y, "Metal1", "Metal3", path["stack"])
     b.box("Metal1", x - width / 2 + 0.02, -0.43, x + width / 2 - 0.02, tie_y)
+
+
+def _report(b):
+    """Print the vias in series with each reference ballast, counted on the drawn cuts."""
+    units = [("XQR%d" % (i + 1), x, UNIT) for i, x in enumerate(NPN_X)]
+    units.append(("XQD", DRIVER_X, DRIVER))
+    for name, x, path in units:
+        half = path["ballast"] / 2
+        emitter = _cuts(b, "Via2", x - half, NPN_Y - 0.5, x + half, NPN_Y + 0.5)
+        stack = [_cuts(b, via, x - half, BALLAST_Y - 0.15, x + half, BALLAST_Y + 0.15)
+                 for via in ("Via1", "Via2")]
+        ohms = sum(VIA_OHMS / count for count in [emitter] + stack)
+        print("pa_bias: %-5s emitter %d Via2, ballast %d Via1 and %d Via2, %.1f ohm in series "
+              "with the %g um rppd" % (name, emitter, stack[0], stack[1], ohms, path["ballast"]))
+
+
+def _cuts(b, via, x1, y1, x2, y2):
+    index = b.layout.find_layer(*LAYERS[via])
+    window = db.Region(db.DBox(x1, y1, x2, y2).to_itype(b.layout.dbu))
+    return db.Region(b.top.begin_shapes_rec(index)).merged().inside(window).count()
 
 
 def _jumper(b, x, lane_from, lane_to):
