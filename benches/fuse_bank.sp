@@ -1,8 +1,9 @@
 * ============================================================================
 * fuse_bank.sp -- the fuse bank holding the parameter code
 * ============================================================================
-* Read in by mission.sp and trim_ratio.sp, whose code is a parameter of the
-* deck. FUSE4 is the most significant bit.
+* Read in at the top level of the DC decks (mission.sp and trim_ratio.sp)
+* and inside model_bias of model_fixture.sp, all with the code as a parameter
+* of the deck. FUSE4 is the most significant bit.
 
 vfuse4 fuse4_src 0 {vdd*(floor(code/16)-2*floor(code/32))}
 vfuse3 fuse3_src 0 {vdd*(floor(code/8)-2*floor(code/16))}

@@ -17,14 +17,12 @@ lvdd vdd_wire vdd 100p
 .ends model_supply
 
 * ---- fixture: bias and DAC at the fused code, replica off -----------------------
+* The fuse bank is the DC decks' own, read in here as a part of the
+* subcircuit, so every fixture holds a bank of its own.
 .subckt model_bias vb_out vb_drv vdd
 iiref 0 iref {i_ref}
 riref iref 0 10meg
-vcode4 code4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-vcode3 code3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vcode2 code2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vcode1 code1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vcode0 code0 0 {vdd*(code-2*floor(code/2))}
+.include fuse_bank.sp
 xbias iref dac_bias vb_out vb_drv vdd 0 pa_bias
-xdac  code4 code3 code2 code1 code0 0 dac_bias vb_out vdd 0 pa_dac
+xdac  fuse4_pin fuse3_pin fuse2_pin fuse1_pin fuse0_pin 0 dac_bias vb_out vdd 0 pa_dac
 .ends model_bias

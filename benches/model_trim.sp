@@ -1,7 +1,7 @@
 * ============================================================================
 * model_trim.sp -- trim error budget of one corner
 * ============================================================================
-* Read in by henspan.trim_budget after the macro and dc_host.sp, with the
+* Read in by henspan.trim_budget after dc_host.sp and dc_macro.sp, with the
 * logic's pin buffers (benches/logic_pins.sp) as in benches/trim_ratio.sp,
 * and the code that the search found as the parameter code. Iq is read in
 * mission mode around that code and at both ends, then the output and the
@@ -24,13 +24,6 @@ bhold itrim_hold 0 v = 0.5*(v(xdut.qc_p) + v(xdut.qc_n))
 vstep itrim_hold itrim_meas 0
 vmrep itrim_meas itrim_pin 0
 
-* ---- tester: search pins idle, TSTART set by the control block ------------------
-vtstart tstart_src 0 0
-rtstart tstart_src tstart_pin 50
-rtclk tclk_pin 0 50
-rtrst trst_pin vdd_src 50
-rvalid valid_pin 0 50
-
 * ---- fuse bank, the code from one swept source ------------------------------------
 * Half a code of margin keeps floor() off its steps.
 vcode code 0 0
@@ -44,15 +37,6 @@ rfuse3 fuse3_src fuse3_pin 50
 rfuse2 fuse2_src fuse2_pin 50
 rfuse1 fuse1_src fuse1_pin 50
 rfuse0 fuse0_src fuse0_pin 50
-
-* ---- the macro and its RF terminations ---------------------------------------------
-xdut rfin_p rfin_n rfout vcc_pin vdd_pin 0 iref_pin itrim_pin tclk_pin trst_pin tstart_pin
-+ fuse4_pin fuse3_pin fuse2_pin fuse1_pin fuse0_pin valid_pin
-+ code4_pin code3_pin code2_pin code1_pin code0_pin done_pin henspan
-
-rrfp rfin_p 0 50
-rrfn rfin_n 0 50
-rload rfout 0 50
 
 .control
 set num_threads=1

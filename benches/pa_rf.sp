@@ -10,6 +10,10 @@
 .param t_step    = 0.6n
 .param t_ramp_rf = 40p
 
+* Trapezoidal integration, as in the model's transients: gear at 0.5 ps damps
+* the resonant networks and reads Psat about 0.15 dB under trap.
+.options method=trap
+
 xdut rfin_p rfin_n rfout vcc_pin vdd_pin 0 iref_pin itrim_pin tclk_pin trst_pin tstart_pin
 + fuse4_pin fuse3_pin fuse2_pin fuse1_pin fuse0_pin valid_pin
 + code4_pin code3_pin code2_pin code1_pin code0_pin done_pin henspan

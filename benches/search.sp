@@ -12,9 +12,15 @@ rrfp rfin_p 0 50
 rrfn rfin_n 0 50
 rload rfout 0 50
 
+* ---- simulator settings, as in trim.sp ----------------------------------------
+* trtol back to ngspice's default of 7, steps of up to 10 ns between edges
+* and KLU.
+.options klu
+
 .control
 save v(code4_pin) v(code3_pin) v(code2_pin) v(code1_pin) v(code0_pin) v(done_pin)
-tran 1n 1150n 0 1n
+set xtrtol=7
+tran 1n 1150n 0 10n
 meas tran code_bit4 find v(code4_pin) at=1150n
 meas tran code_bit3 find v(code3_pin) at=1150n
 meas tran code_bit2 find v(code2_pin) at=1150n

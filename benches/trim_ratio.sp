@@ -1,12 +1,11 @@
 * ============================================================================
 * trim_ratio.sp -- open-loop replica ratio of one trim sample
 * ============================================================================
-* Second run of the trim bench, read in by henspan.trim after the macro,
-* dc_host.sp and fuse_bank.sp. It
-* is two DC operating points of the same sample: mid code with the replica
-* off, where Iq must equal the first run's, then mid code in trim mode with
-* ITRIM held at the mean voltage of the output collectors, where the replica
-* and the output are read together.
+* Second run of the trim bench, read in by henspan.trim after dc_host.sp,
+* fuse_bank.sp and dc_macro.sp. It is two DC operating points of the same
+* sample: mid code with the replica off, where Iq must equal the first run's,
+* then mid code in trim mode with ITRIM held at the mean voltage of the
+* output collectors, where the replica and the output are read together.
 *
 * The search's flip-flops have no defined state at an operating point, so
 * the logic is its pin buffers alone (benches/logic_pins.sp). A transient
@@ -19,22 +18,6 @@
 * ---- tester: ITRIM held at the output collectors --------------------------------
 bhold itrim_hold 0 v = 0.5*(v(xdut.qc_p) + v(xdut.qc_n))
 vmrep itrim_hold itrim_pin 0
-
-* ---- tester: search pins idle, TSTART set by the control block ------------------
-vtstart tstart_src 0 0
-rtstart tstart_src tstart_pin 50
-rtclk tclk_pin 0 50
-rtrst trst_pin vdd_src 50
-rvalid valid_pin 0 50
-
-* ---- the macro and its RF terminations ---------------------------------------------
-xdut rfin_p rfin_n rfout vcc_pin vdd_pin 0 iref_pin itrim_pin tclk_pin trst_pin tstart_pin
-+ fuse4_pin fuse3_pin fuse2_pin fuse1_pin fuse0_pin valid_pin
-+ code4_pin code3_pin code2_pin code1_pin code0_pin done_pin henspan
-
-rrfp rfin_p 0 50
-rrfn rfin_n 0 50
-rload rfout 0 50
 
 .control
 * mid code, replica off

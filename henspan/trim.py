@@ -16,8 +16,10 @@ from henspan import MeasurementError
 from henspan.mission import HELD, PINS, cosim_logic, deck_text, environment, run_deck, values
 from henspan.post import command
 
-REPLICA_RATIO = 3          # 48 output units against 16 replica units
+REPLICA_RATIO   = 3          # 42 output units against 14 replica units
 SAME_SAMPLE_PCT = 0.1
+SEARCH_DECKS    = ["benches/harness.sp", "benches/trim.sp"]
+RATIO_DECKS     = HELD + ["benches/dc_macro.sp", "benches/trim_ratio.sp"]
 FIRST_RUN = ("iq_mid", "code", "iq_trimmed_ma", "iq_err_pct", "iq_untrimmed_ma",
              "untrimmed_factor", "pq_mw", "iq_step_pct")
 SECOND_RUN = ("iq_mid_op", "trim_off_level", "ie_out", "ie_rep", "itrim_pin_ma",
@@ -59,12 +61,11 @@ def main():
         overrides.append(f".param i_ref = {environment('SIGNOFF_I_REF')}")
 
     text = run_deck(folder, "trim", deck_text("trim search", root, cosim_logic(root, folder),
-                                              ["benches/harness.sp", "benches/trim.sp"], last=overrides))
+                                              SEARCH_DECKS, last=overrides))
     first = values(text, FIRST_RUN, "trim.log")
     search_seconds = child_seconds()
 
-    text = run_deck(folder, "ratio", deck_text("replica ratio", root, root / PINS,
-                                               HELD + ["benches/trim_ratio.sp"], last=overrides))
+    text = run_deck(folder, "ratio", deck_text("replica ratio", root, root / PINS, RATIO_DECKS, last=overrides))
     (folder / "cpu_seconds.txt").write_text(f"search {search_seconds:.2f}\n"
                                             f"ratio {child_seconds() - search_seconds:.2f}\n")
     if operating_points_failed(text):

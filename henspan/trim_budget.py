@@ -14,6 +14,10 @@ ends up to one step below its target. In mission mode pa_dac adds half an LSB
 (XMSH, on while trim_on is low), so the fused code rounds to the nearest
 code. What the deck measures between the two modes at one code is the offset
 that the quantization bound uses.
+
+Two effects that ngspice does not simulate are estimated and printed beside
+the budget: the heat that the replica and the output units exchange, and the
+random neutralization error that the dummies' own area draws leave.
 """
 
 import math
@@ -29,8 +33,9 @@ from henspan.trim import REPLICA_RATIO, operating_points_failed
 IQ_TARGET       = 18e-3
 ITRIM           = IQ_TARGET / REPLICA_RATIO
 CODES           = 32
-OUTPUT_DEVICES  = 48
-REPLICA_DEVICES = 16
+OUTPUT_DEVICES  = 42        # 21 pair cells
+REPLICA_DEVICES = 14        # 7 pair cells
+DUMMIES         = 21        # neutralizing dummies a side, one a pair cell
 AREA_SIGMA      = 0.10      # qarea = agauss(1, 0.1, 1), sg13g2_hbt_mod_mismatch.lib
 SAMPLES         = 20
 CONFIDENCE      = 0.95
@@ -39,7 +44,16 @@ ROW_LIMIT_PCT   = 6.0
 SPREAD          = (0.85, 1.25)        # the untrimmed spread that the trim is budgeted for
 SWEEP           = (0.5, 1.8, 0.002)   # untrimmed factors swept, first, last and step, past the DAC's reach
 
-DECKS    = ["benches/dc_host.sp", "benches/model_trim.sp"]
+# heat exchanged between units, which ngspice leaves out
+UNIT_RTH        = 11.35e3   # K/W, npn13G2 Nx = 1, 3260 (4/Nx)^0.9
+HEAT_PCT_PER_K  = 2.5       # Iq a kelvin of replica-to-output difference, so 0.4 K fills 1%
+SILICON_K       = 148.0     # W/(m K) at 300 K, falling as T^-1.3
+COLUMNS         = 28        # one pair cell a column, as layout/pa_out.py draws the array
+REPLICA_COLUMNS = (1, 5, 9, 13, 18, 22, 26)
+COLUMN_PITCH    = 6.51e-6
+PAIR_SPAN       = 12.06e-6  # xqp to xqn, across the centre line
+
+DECKS    = ["benches/dc_host.sp", "benches/dc_macro.sp", "benches/model_trim.sp"]
 LEVELS   = ("dac_points", "dac_low", "dac_high", "mission_trim_on", "trim_on_end0", "trim_on_end31",
             "nearest_code", "held_trim_on", "held_gap_mv", "cmp_start", "trip_crossings")
 CURRENTS = ("held_iq", "held_ie_out", "held_ie_rep", "itrim_trip", "trip_ie_rep")
@@ -120,6 +134,74 @@ def ratio_sigma_pct(slope, area_sigma=AREA_SIGMA, output=OUTPUT_DEVICES, replica
 def coverage_factor(samples=SAMPLES, confidence=CONFIDENCE):
     """k with (2 Phi(k) - 1)^samples = confidence: the largest |N(0,1)| of the samples stays under k."""
     return stats.norm.ppf(0.5 * (1 + confidence ** (1 / samples)))
+
+
+# ------------------------------------------------------------------------------
+# Heating and neutralization, estimated
+# ------------------------------------------------------------------------------
+
+def silicon_conductivity(temp_c):
+    return SILICON_K * (300.0 / (273.15 + temp_c)) ** 1.3
+
+
+def mutual_heating_k(receivers, sources, power, conductivity):
+    """Mean temperature rise of the receivers' active units from the sources' other units.
+
+    Each unit dissipating power is a point source on a silicon half-space,
+    P / (2 pi k r) at distance r, which holds for spacings well under the
+    die's thickness. A unit's own rise is left out, since ngspice models it.
+    """
+    def units(columns):
+        return [(COLUMN_PITCH * column, side * PAIR_SPAN / 2) for column in columns for side in (1, -1)]
+
+    heated = units(receivers)
+    rise = 0.0
+    for x, y in heated:
+        for xs, ys in units(sources):
+            distance = math.hypot(x - xs, y - ys)
+            if distance > 0:
+                rise += power / (2 * math.pi * conductivity * distance)
+    return rise / len(heated)
+
+
+def heating_figures(vce, temp_c, rth=UNIT_RTH):
+    """Replica-to-output temperature difference during a search, and the output's cooling at DONE.
+
+    During a search the replica runs at the output's current density and
+    collector voltage, so every unit dissipates alike and heats itself by
+    rth times its power, which ngspice models. It leaves out the heat from
+    the other units. With the replica cells interleaved, replica and output
+    units see nearly the same neighbours, so their difference is a small
+    part of the mutual heating. When the replica turns off at DONE the output
+    units lose its share and run cooler in mission mode than in the search
+    that set the code. A warmer replica trips the search early and a cooler
+    output draws less, and both leave Iq low.
+    """
+    power = IQ_TARGET / OUTPUT_DEVICES * vce
+    conductivity = silicon_conductivity(temp_c)
+    output = [column for column in range(COLUMNS) if column not in REPLICA_COLUMNS]
+    at_output = mutual_heating_k(output, range(COLUMNS), power, conductivity)
+    difference = mutual_heating_k(REPLICA_COLUMNS, range(COLUMNS), power, conductivity) - at_output
+    cooling = mutual_heating_k(output, REPLICA_COLUMNS, power, conductivity)
+    return {
+        "unit_power_mw":       1e3 * power,
+        "unit_self_heating_k": rth * power,
+        "mutual_heating_k":    at_output,
+        "replica_heating_k":   difference,
+        "replica_heating_pct": -HEAT_PCT_PER_K * difference,
+        "done_cooling_k":      cooling,
+        "done_cooling_pct":    -HEAT_PCT_PER_K * cooling,
+    }
+
+
+def neutralization_sigma_pct(dummies=DUMMIES, area_sigma=AREA_SIGMA):
+    """Random error of one side's neutralizing Cbc, each dummy with its own area draw.
+
+    The kit's area factor scales the dummy's Cbc with its Is. The active
+    units of the side draw their own factors as well, which this figure
+    leaves out.
+    """
+    return 100 * area_sigma / math.sqrt(dummies)
 
 
 # ------------------------------------------------------------------------------
@@ -296,6 +378,7 @@ def trim_budget(root, folder, code):
         raise MeasurementError(f"an operating point of the budget run failed; see {log}")
 
     vdd = float(environment("SIGNOFF_VDD"))
+    temp_c = float(environment("SIGNOFF_TEMP"))
     levels = values(text, LEVELS, log.name)
     check_levels(levels, vdd)
     raw = levels | values(text, CURRENTS, log.name)
@@ -305,4 +388,6 @@ def trim_budget(root, folder, code):
     measured = {k: found[f"iq_code{k}"] for k in swept} | {0: found["iq_end0"], CODES - 1: found["iq_end31"]}
     base = {k: found[f"vb_code{k}"] for k in swept}
     ballast = {k: found[f"ve_code{k}"] for k in swept}
-    return budget(raw, measured, base, ballast)
+    figures = budget(raw, measured, base, ballast)
+    vce = vdd - ballast[int(figures["nearest_code"])]
+    return figures | heating_figures(vce, temp_c) | {"neutralization_sigma_pct": neutralization_sigma_pct()}

@@ -119,19 +119,20 @@ def test_quantization_half_lsb_truncation_and_offset():
 # ---- replica mismatch -------------------------------------------------------------
 
 def test_area_sensitivity_known_answer_and_order():
-    assert tb.area_sensitivity(1.0, 1.1, 0.0, 150 * 0.1 / 48, 100 * 1.0 / 48, 1.0) == pytest.approx(1 / 3)
+    assert tb.area_sensitivity(1.0, 1.1, 0.0, 150 * 0.1 / 42, 100 * 1.0 / 42, 1.0) == pytest.approx(1 / 3)
     # a ballast of a tenth leaves nine tenths
-    assert tb.area_sensitivity(1.0, 1.1, 0.0, 150 * 0.1 / 48, 15 * 1.0 / 48, 1.0) == pytest.approx(0.9)
+    assert tb.area_sensitivity(1.0, 1.1, 0.0, 150 * 0.1 / 42, 15 * 1.0 / 42, 1.0) == pytest.approx(0.9)
     with pytest.raises(MeasurementError, match="does not rise"):
-        tb.area_sensitivity(1.1, 1.0, 150 * 0.1 / 48, 0.0, 100 / 48, 1.0)
+        tb.area_sensitivity(1.1, 1.0, 150 * 0.1 / 42, 0.0, 100 / 42, 1.0)
     with pytest.raises(MeasurementError, match="not positive"):
-        tb.area_sensitivity(1.0, 1.1, 0.0, 150 * 0.1 / 48, -1.0, 1.0)
+        tb.area_sensitivity(1.0, 1.1, 0.0, 150 * 0.1 / 42, -1.0, 1.0)
     with pytest.raises(MeasurementError, match="no meaning"):
-        tb.area_sensitivity(1.0, 1.1, 0.0, 150 * 0.1 / 48, 200 * 1.0 / 48, 1.0)
+        tb.area_sensitivity(1.0, 1.1, 0.0, 150 * 0.1 / 42, 200 * 1.0 / 42, 1.0)
 
 
 def test_ratio_sigma_known_answer():
-    assert tb.ratio_sigma_pct(0.5) == pytest.approx(1.443376, rel=1e-6)
+    # 42 output and 14 replica units: 5% times sqrt(1/42 + 1/14)
+    assert tb.ratio_sigma_pct(0.5) == pytest.approx(1.543033, rel=1e-6)
     assert tb.ratio_sigma_pct(1.0, 0.1, 16, 16) == pytest.approx(100 * 0.1 * math.sqrt(2 / 16), rel=1e-12)
 
 
@@ -140,6 +141,46 @@ def test_coverage_of_twenty_samples():
     assert 3.01 < k < 3.02
     assert (2 * stats.norm.cdf(k) - 1) ** 20 == pytest.approx(0.95, abs=1e-9)
     assert tb.coverage_factor(1, 0.95) == pytest.approx(1.959964, rel=1e-6)
+
+
+# ---- heating and neutralization ------------------------------------------------------
+
+def test_self_heating_of_a_unit():
+    figures = tb.heating_figures(1.2, 27)
+    power = 18 * MA / 42 * 1.2
+    assert figures["unit_power_mw"] == pytest.approx(1e3 * power, rel=1e-12)
+    assert figures["unit_self_heating_k"] == pytest.approx(11.35e3 * power, rel=1e-12)
+
+
+def test_mutual_heating_of_one_neighbour():
+    # one unit a pitch away on the same side, and one across the centre line
+    power, k = 1e-3, tb.silicon_conductivity(27)
+    near = tb.mutual_heating_k([0], [1], power, k)
+    across = power / (2 * math.pi * k * math.hypot(tb.COLUMN_PITCH, tb.PAIR_SPAN))
+    assert near == pytest.approx(power / (2 * math.pi * k * tb.COLUMN_PITCH) + across, rel=1e-12)
+    # a column's own partner heats it, its own unit does not count
+    assert tb.mutual_heating_k([0], [0], power, k) == pytest.approx(power / (2 * math.pi * k * tb.PAIR_SPAN))
+
+
+def test_silicon_conducts_less_when_hot():
+    assert tb.silicon_conductivity(26.85) == pytest.approx(148.0, rel=1e-12)
+    assert tb.silicon_conductivity(85) < tb.silicon_conductivity(0)
+
+
+def test_interleaved_replica_runs_near_the_output_temperature():
+    figures = tb.heating_figures(1.16, 27)
+    # a small part of the mutual heating, well inside the 0.4 K that fills 1% of Iq
+    assert abs(figures["replica_heating_k"]) < 0.05 * figures["mutual_heating_k"]
+    assert abs(figures["replica_heating_pct"]) < 0.1
+    assert figures["replica_heating_pct"] == pytest.approx(-2.5 * figures["replica_heating_k"], rel=1e-12)
+    # the replica's own share leaves the output when it turns off at DONE
+    assert 0 < figures["done_cooling_k"] < figures["mutual_heating_k"]
+    assert figures["done_cooling_pct"] == pytest.approx(-2.5 * figures["done_cooling_k"], rel=1e-12)
+
+
+def test_neutralization_error_of_the_dummies():
+    assert tb.neutralization_sigma_pct() == pytest.approx(2.182179, rel=1e-6)
+    assert tb.neutralization_sigma_pct(4, 0.1) == pytest.approx(5.0, rel=1e-12)
 
 
 # ---- sum -------------------------------------------------------------------------
@@ -176,7 +217,7 @@ def test_budget_of_a_synthetic_corner():
     assert figures["cmp_trip_at_rep_pct"] == pytest.approx(100 * (alpha * 5.897 - 5.89) / 6, rel=1e-9)
 
     assert figures["area_sensitivity"] == pytest.approx(1 / 3, rel=1e-9)
-    assert figures["ratio_sigma_pct"] == pytest.approx(10 / 3 * math.sqrt(1 / 48 + 1 / 16), rel=1e-9)
+    assert figures["ratio_sigma_pct"] == pytest.approx(10 / 3 * math.sqrt(1 / 42 + 1 / 14), rel=1e-9)
     expected = (abs(tb.systematic_pct(figures["ratio_sys_pct"], figures["cmp_offset_pct"]))
                 + figures["quantization_pct"] + tb.coverage_factor() * figures["ratio_sigma_pct"])
     assert figures["iq_err_pred_pct"] == pytest.approx(expected, rel=1e-12)
@@ -284,7 +325,7 @@ def test_values_missing_or_garbled_fail():
 @pytest.fixture
 def fake_run(monkeypatch, tmp_path):
     for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice"),
-                        ("PDK_ROOT", "/opt/pdk"), ("SIGNOFF_VDD", str(VDD))):
+                        ("PDK_ROOT", "/opt/pdk"), ("SIGNOFF_VDD", str(VDD)), ("SIGNOFF_TEMP", "27")):
         monkeypatch.setenv(name, value)
 
     def use(text):
@@ -301,6 +342,10 @@ def test_trim_budget_reads_its_log(fake_run, tmp_path):
     figures = tb.trim_budget(tmp_path, tmp_path, 13)
     assert figures["nearest_code"] == 13
     assert figures["area_sensitivity"] == pytest.approx(1 / 3, rel=1e-9)
+    # the unit's Vce is VDD less its ballast drop at the nearest code
+    vce = VDD - ballasts(currents)[13]
+    assert figures["unit_power_mw"] == pytest.approx(1e3 * 18 * MA / 42 * vce, rel=1e-12)
+    assert figures["neutralization_sigma_pct"] == pytest.approx(10 / math.sqrt(21), rel=1e-12)
     deck = (tmp_path / "model_trim.sp").read_text()
     assert "benches/logic_pins.sp" in deck and "benches/model_trim.sp" in deck
 
