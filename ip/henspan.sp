@@ -5,26 +5,26 @@
 * extracted netlist replaces its schematic. The blocks come from henspan_lib.sp.
 
 * ---- output array buses, estimated --------------------------------------------
-* Extraction gives no inductance or resistance, so the buses of the drawn
-* output array are lumped here. Drawn geometry (doc/layout.rst, section 4):
-* 32 pair cells of 22 um in two rows of 16 (395 by 124 um), the collector
-* pair in TopMetal2 (10 um wide, 8 um apart) in the channel between the rows,
-* each row's base pair on Metal5 (0.5 um wide, 4.5 um apart), every bus fed at
-* the array's centre. A coupled pair has a loop inductance of (mu0/pi) ln(D/g)
+* Extraction gives no inductance or resistance, so the buses of the output
+* array are lumped here. These are estimates for the four-row, edge-fed array
+* being drawn: 28 columns, the collector pair on TopMetal2 (15 um wide, 5 um
+* apart) over the device rows, about 250 um long and fed at the centre of the
+* edge facing pa_onet. A coupled pair has a loop inductance of (mu0/pi) ln(D/g)
 * a unit length, with g = 0.2235 (w + t) the geometric mean distance of a
 * strip (Grover, Inductance Calculations, chapters on geometric mean
 * distances and parallel bars). A bus fed at its centre that delivers its
-* current evenly along its length l acts as l/12 of line.
-*   collector  61.8 um feed + 360/12 um at 0.73 pH/um    67 pH loop, 33.5 pH a side
-*   base       near row 29 um, far row 68 um, in parallel  24 pH loop, 12 pH a side
-*   base       Metal5 at 88 mohm/sq, rows in parallel       3.5 ohm a side
+* current evenly along its length l acts as l/12 of line. The base values are
+* the first drawing's, kept until the new base routing is estimated.
+*   collector  17.5 um feed + 250/12 um at 0.64 pH/um    25 pH loop, 12.5 pH a side
+*   base       first drawing, two rows in parallel        24 pH loop, 12 pH a side
+*   base       Metal5 at 88 mohm/sq                        3.5 ohm a side
 .subckt pa_out_bus ob_p ob_n oc_p oc_n qb_p qb_n qc_p qc_n
 lqbp  ob_p   qbr_p  12p
 lqbn  ob_n   qbr_n  12p
 rqbp  qbr_p  qb_p   3.5
 rqbn  qbr_n  qb_n   3.5
-lqcp  qc_p   oc_p   33.5p
-lqcn  qc_n   oc_n   33.5p
+lqcp  qc_p   oc_p   12.5p
+lqcn  qc_n   oc_n   12.5p
 .ends pa_out_bus
 
 * ---- emitter returns of the output array, estimated ---------------------------

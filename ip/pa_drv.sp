@@ -2,9 +2,23 @@
 * pa_drv.sp  neutralized class-A driver pair with input network
 *******************************************************************************
 
-* Driver unit: npn13G2 Nx=1 with a 50 ohm rppd emitter ballast, not bypassed,
-* at 0.625 mA (31 mV on the ballast). The vb_drv reference in pa_bias must be
-* one diode-connected copy of this unit, so 12 units a side carry 7.5 mA.
+* Driver pair cell: one p and one n npn13G2 Nx=1 at 0.625 mA each, emitters
+* joined on one 25 ohm rppd ballast (31 mV at 1.25 mA). The differential
+* signal sees the joined emitters as a virtual ground, so the ballast no longer
+* halves the pair's transconductance, while the common mode and DC see 50 ohm
+* a device as before. Each dummy has its emitter on its base, so only its
+* base-collector junction acts and it tracks Cbc over the HBT corners.
+.subckt pa_drv_pair cp cn bp bn gnd
+xqp     cp   bp   e    gnd  npn13G2  Nx=1
+xqn     cn   bn   e    gnd  npn13G2  Nx=1
+xre     e    gnd  gnd       rppd     w=8u  l=0.5u
+xkp     cp   bn   bn   gnd  npn13G2  Nx=1
+xkn     cn   bp   bp   gnd  npn13G2  Nx=1
+.ends pa_drv_pair
+
+* Reference unit: one device on 50 ohm, 31 mV at 0.625 mA like a device of the
+* pair. The vb_drv reference in pa_bias must be one diode-connected copy of
+* it, so 8 pair cells carry 5 mA a side.
 .subckt pa_drv_unit c b gnd
 xq      c  b    e    gnd  npn13G2  Nx=1
 xre     e  gnd  gnd       rppd     w=4u  l=0.5u
@@ -19,19 +33,20 @@ xre     e  gnd  gnd       rppd     w=4u  l=0.5u
 xbkp    rfin_p  base_p  cap_cmim  w=14.09u  l=14.09u
 xbkn    rfin_n  base_n  cap_cmim  w=14.09u  l=14.09u
 
-* shunt inductor, 200 pH differential, tunes out the 48 fF base load at 52 GHz
+* shunt inductor, 240 pH differential, tunes out 39 fF of base load at 52 GHz
 * centre tap ict carries the base bias; halves coupled 0.4, Q of 12 at 52 GHz
-rinadc  base_p  ina_i   0.200
-lina    ina_i   ict     71.40p
-rinap   ina_i   ict     423.1
-rinbdc  ict     inb_i   0.200
-linb    inb_i   base_n  71.40p
-rinbp   inb_i   base_n  423.1
+rinadc  base_p  ina_i   0.240
+lina    ina_i   ict     85.68p
+rinap   ina_i   ict     507.6
+rinbdc  ict     inb_i   0.240
+linb    inb_i   base_n  85.68p
+rinbp   inb_i   base_n  507.6
 kin     lina    linb    0.4
 
-* shunt load, 60 ohm a side, brings the input to about 50 ohm a side
-xshp    base_p  ict     gnd  rppd  w=3.3u  l=0.5u
-xshn    base_n  ict     gnd  rppd  w=3.3u  l=0.5u
+* Shunt load of 100 ohm a side. The undegenerated pair's own input takes the
+* input near 50 ohm a side, and 60 ohm here would waste 1.3 dB of gain.
+xshp    base_p  ict     gnd  rppd  w=2u    l=0.5u
+xshn    base_n  ict     gnd  rppd  w=2u    l=0.5u
 
 * bias feed and centre-tap snubber, 10 ohm and 1 pF
 * 50 ohm feed drops 0.7 mV for the 14 uA of base current
@@ -39,63 +54,16 @@ xfeed   ict     vb_drv  gnd  rppd      w=4u      l=0.5u
 xsnc    ict     ict_s        cap_cmim  w=25.77u  l=25.77u
 xsnr    ict_s   gnd     gnd  rsil      w=2u      l=1.57u
 
-* --- driver pair, 12 units a side --------------------------------------------
+* --- driver pair, 8 cells -----------------------------------------------------
 
-xp0     col_p  base_p  gnd  pa_drv_unit
-xp1     col_p  base_p  gnd  pa_drv_unit
-xp2     col_p  base_p  gnd  pa_drv_unit
-xp3     col_p  base_p  gnd  pa_drv_unit
-xp4     col_p  base_p  gnd  pa_drv_unit
-xp5     col_p  base_p  gnd  pa_drv_unit
-xp6     col_p  base_p  gnd  pa_drv_unit
-xp7     col_p  base_p  gnd  pa_drv_unit
-xp8     col_p  base_p  gnd  pa_drv_unit
-xp9     col_p  base_p  gnd  pa_drv_unit
-xp10    col_p  base_p  gnd  pa_drv_unit
-xp11    col_p  base_p  gnd  pa_drv_unit
-
-xn0     col_n  base_n  gnd  pa_drv_unit
-xn1     col_n  base_n  gnd  pa_drv_unit
-xn2     col_n  base_n  gnd  pa_drv_unit
-xn3     col_n  base_n  gnd  pa_drv_unit
-xn4     col_n  base_n  gnd  pa_drv_unit
-xn5     col_n  base_n  gnd  pa_drv_unit
-xn6     col_n  base_n  gnd  pa_drv_unit
-xn7     col_n  base_n  gnd  pa_drv_unit
-xn8     col_n  base_n  gnd  pa_drv_unit
-xn9     col_n  base_n  gnd  pa_drv_unit
-xn10    col_n  base_n  gnd  pa_drv_unit
-xn11    col_n  base_n  gnd  pa_drv_unit
-
-* cross-coupled neutralization, one dummy npn13G2 a unit
-* Each dummy has its emitter on its base, so only its base-collector junction
-* acts. A MIM does not follow the HBT corner, and at ff with bcs HBT and wcs
-* capacitors it over-neutralized the pairs; the junction tracks Cbc.
-xkp0     col_p  base_n  base_n  gnd  npn13G2  Nx=1
-xkp1     col_p  base_n  base_n  gnd  npn13G2  Nx=1
-xkp2     col_p  base_n  base_n  gnd  npn13G2  Nx=1
-xkp3     col_p  base_n  base_n  gnd  npn13G2  Nx=1
-xkp4     col_p  base_n  base_n  gnd  npn13G2  Nx=1
-xkp5     col_p  base_n  base_n  gnd  npn13G2  Nx=1
-xkp6     col_p  base_n  base_n  gnd  npn13G2  Nx=1
-xkp7     col_p  base_n  base_n  gnd  npn13G2  Nx=1
-xkp8     col_p  base_n  base_n  gnd  npn13G2  Nx=1
-xkp9     col_p  base_n  base_n  gnd  npn13G2  Nx=1
-xkp10    col_p  base_n  base_n  gnd  npn13G2  Nx=1
-xkp11    col_p  base_n  base_n  gnd  npn13G2  Nx=1
-
-xkn0     col_n  base_p  base_p  gnd  npn13G2  Nx=1
-xkn1     col_n  base_p  base_p  gnd  npn13G2  Nx=1
-xkn2     col_n  base_p  base_p  gnd  npn13G2  Nx=1
-xkn3     col_n  base_p  base_p  gnd  npn13G2  Nx=1
-xkn4     col_n  base_p  base_p  gnd  npn13G2  Nx=1
-xkn5     col_n  base_p  base_p  gnd  npn13G2  Nx=1
-xkn6     col_n  base_p  base_p  gnd  npn13G2  Nx=1
-xkn7     col_n  base_p  base_p  gnd  npn13G2  Nx=1
-xkn8     col_n  base_p  base_p  gnd  npn13G2  Nx=1
-xkn9     col_n  base_p  base_p  gnd  npn13G2  Nx=1
-xkn10    col_n  base_p  base_p  gnd  npn13G2  Nx=1
-xkn11    col_n  base_p  base_p  gnd  npn13G2  Nx=1
+xp0     col_p  col_n  base_p  base_n  gnd  pa_drv_pair
+xp1     col_p  col_n  base_p  base_n  gnd  pa_drv_pair
+xp2     col_p  col_n  base_p  base_n  gnd  pa_drv_pair
+xp3     col_p  col_n  base_p  base_n  gnd  pa_drv_pair
+xp4     col_p  col_n  base_p  base_n  gnd  pa_drv_pair
+xp5     col_p  col_n  base_p  base_n  gnd  pa_drv_pair
+xp6     col_p  col_n  base_p  base_n  gnd  pa_drv_pair
+xp7     col_p  col_n  base_p  base_n  gnd  pa_drv_pair
 
 * --- estimated wire loads -----------------------------------------------------
 

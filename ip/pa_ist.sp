@@ -11,11 +11,11 @@
 * driver side up by t = ((L1 + L2a)/L1)^2 = 1.6 (equation 7).
 * The printed L2s of equation 7 does not reproduce the prototype. The exact
 * T-network value L2s = L2b - sqrt(t) L2a is used instead.
-* The drawn output array's base wiring (doc/layout.rst, section 4) raises C3
-* to about 154 fF differential, so the whole stage is scaled by a = 1.45:
-* every inductance, R1 and the Q resistors by 1/a, C1 by a, and the driver by
-* 12/8 units a side (pa_drv), which keeps the stage's Q and gain. Values in
-* the comments below are the prototype's, before scaling.
+* The redrawn output array presents about 124 fF differential at its bases at
+* tt (89 fF of devices and an estimated 34.5 fF of wiring) and 135 fF at
+* slow_hot, so the whole stage is scaled by a = 1.2: every inductance and the Q
+* resistors by 1/a, C1 by a. Values in the comments below are the prototype's,
+* before scaling.
 
 .subckt pa_ist pri_p pri_n sec_p sec_n vcc vb_out gnd
 
@@ -24,19 +24,19 @@
 * k = L1/(L1 + L2a), equation 7. Each winding is two centre-tapped halves,
 * coupled 0.4 to each other and 0.553 to each half of the other winding.
 * Rdc is TopMetal2 at 2 ohm per nH; Rp sets Q = 12 at 52 GHz.
-rpadc   pri_p   pa_i    0.163
-lpa     pa_i    vcc     58.37p
-rpap    pa_i    vcc     345.8
-rpbdc   vcc     pb_i    0.163
-lpb     pb_i    pri_n   58.37p
-rpbp    pb_i    pri_n   345.8
+rpadc   pri_p   pa_i    0.197
+lpa     pa_i    vcc     70.53p
+rpap    pa_i    vcc     417.9
+rpbdc   vcc     pb_i    0.197
+lpb     pb_i    pri_n   70.53p
+rpbp    pb_i    pri_n   417.9
 
-rsadc   sec_p   sa_i    0.163
-lsa     sa_i    sct     58.37p
-rsap    sa_i    sct     345.8
-rsbdc   sct     sb_i    0.163
-lsb     sb_i    sec_n   58.37p
-rsbp    sb_i    sec_n   345.8
+rsadc   sec_p   sa_i    0.197
+lsa     sa_i    sct     70.53p
+rsap    sa_i    sct     417.9
+rsbdc   sct     sb_i    0.197
+lsb     sb_i    sec_n   70.53p
+rsbp    sb_i    sec_n   417.9
 
 * Secondary centre tap to VB_OUT through 3.3 ohm, which only common-mode
 * current crosses. Without it the output pair's common mode rang at 46 GHz
@@ -54,32 +54,34 @@ kab4    lpb  lsb  0.5534
 
 * --- series inductor L2s -------------------------------------------------------
 
-* L2s = L2b - sqrt(t) L2a is 8.37 pH a leg here. The drawn output array's base
-* bus carries 12 pH a side (henspan.sp), more than that, so L2s is left out
-* and the secondary's ends are the network's output.
+* L2s = L2b - sqrt(t) L2a is 10.1 pH a leg here. The output array's base bus
+* carries 12 pH a side (henspan.sp), more than that, so L2s is left out and
+* the secondary's ends are the network's output.
 
 * --- L3 across the output bases -----------------------------------------------
 
 * 110 pH before scaling rather than the prototype's 123.4 pH, and a 300 ohm
 * damping resistor, so that the band edges hold when the HBT corner moves Cin
 * by 12%.
-r3dc    sec_p   l3_i    0.152
-l3      l3_i    sec_n   75.86p
-r3p     l3_i    sec_n   321.1
-xr3x    sec_p   sec_n   gnd  rppd  w=2.9u  l=2u
+r3dc    sec_p   l3_i    0.183
+l3      l3_i    sec_n   91.67p
+r3p     l3_i    sec_n   387.9
+xr3x    sec_p   sec_n   gnd  rppd  w=2.35u  l=2u
 
 * --- driver-side resonator ----------------------------------------------------
 
-* R1 t with the winding losses; 2 x 55 ohm to the centre tap before scaling
-* (2 x 38 ohm here), above the prototype's 2 x 40 ohm, which lost the low band
-* edge at the fast corners.
+* R1 is 2 x 150 ohm to the centre tap before scaling (2 x 125 ohm here), far
+* above the prototype's 2 x 40 ohm. The winding losses, the resistor across L3
+* and the output pair's input already damp the band. At slow_hot 2 x 48 ohm
+* here left the flatness at 2.4 dB and cut the peak PAE from 11.6% to 9.2%,
+* through the extra drive that it burns.
 * rppd rather than rsil, whose 3100 ppm/K tilts the response at the hot corners.
-xr1p    pri_p  vcc    gnd  rppd      w=5.075u   l=0.5u
-xr1n    pri_n  vcc    gnd  rppd      w=5.075u   l=0.5u
+xr1p    pri_p  vcc    gnd  rppd      w=1.596u   l=0.5u
+xr1n    pri_n  vcc    gnd  rppd      w=1.596u   l=0.5u
 
-* Ca tops the 12-unit driver's 40 fF and its neutralization dummies' 6 fF
-* (collector to substrate, differential) up to a C1/t = 80 fF differential
-xca     pri_p  pri_n       cap_cmim  w=4.65u  l=4.65u
+* Ca tops the 8-cell driver's 27 fF and its neutralization dummies' 4 fF
+* (collector to substrate, differential) up to a C1/t = 66 fF differential
+xca     pri_p  pri_n       cap_cmim  w=4.82u  l=4.82u
 
 * --- centre-tap snubbers -------------------------------------------------------
 

@@ -9,6 +9,7 @@ rf chain kicked transient, common and differential mode
 .include ../../ip/pa_out.sp
 .include ../../ip/pa_onet.sp
 .include ../../ip/henspan.sp
+.include out_wires.sp
 
 * --- supplies through 0.2 ohm and 100 pH ---------------------------------------
 
@@ -21,7 +22,7 @@ lvdd    vdd_l   vdd     100p
 
 * --- bias stand-in ---------------------------------------------------------------
 
-iob     vdd     vb_out  3m
+iob     vdd     vb_out  3.43m
 xrb0    vb_out  vb_out  vb_out  vb_out  0  0  pa_out_pair
 xrb1    vb_out  vb_out  vb_out  vb_out  0  0  pa_out_pair
 xrb2    vb_out  vb_out  vb_out  vb_out  0  0  pa_out_pair
@@ -50,6 +51,7 @@ xdrv    rfin_p  rfin_n  dc_p  dc_n  vb_drv  0                 pa_drv
 xist    dc_p    dc_n    ob_p  ob_n  vcc     vb_out  0         pa_ist
 xout    qb_p    qb_n    qc_p  qc_n  vb_out  vcc     0  vdd 0 0 0  pa_out
 xbus    ob_p    ob_n    oc_p  oc_n  qb_p  qb_n  qc_p  qc_n  pa_out_bus
+xwire   qb_p    qb_n    qc_p  qc_n  0                         pa_out_wires
 xonet   oc_p    oc_n    rfout vcc   0                         pa_onet
 
 .control

@@ -9,6 +9,7 @@ rf chain power sweep at 52 GHz
 .include ../../ip/pa_out.sp
 .include ../../ip/pa_onet.sp
 .include ../../ip/henspan.sp
+.include out_wires.sp
 
 * --- supplies through 0.2 ohm and 100 pH ---------------------------------------
 
@@ -21,7 +22,7 @@ lvdd    vdd_l   vdd     100p
 
 * --- bias stand-in ---------------------------------------------------------------
 
-iob     vdd     vb_out  3m
+iob     vdd     vb_out  3.43m
 xrb0    vb_out  vb_out  vb_out  vb_out  0  0  pa_out_pair
 xrb1    vb_out  vb_out  vb_out  vb_out  0  0  pa_out_pair
 xrb2    vb_out  vb_out  vb_out  vb_out  0  0  pa_out_pair
@@ -31,8 +32,9 @@ xdb     vb_drv  vb_drv  0  pa_drv_unit
 
 * --- drive: two 50 ohm sources in antiphase ------------------------------------
 
-* Ten steps of available power, -30 to +2 dBm, each 0.5 ns of settling and
-* 20 periods of measurement. The source amplitude is sqrt(200 Pav).
+* Eleven steps of available power, -30 to +4 dBm as the sign-off pa bench
+* reaches, each 0.5 ns of settling and 20 periods of measurement. The source
+* amplitude is sqrt(200 Pav).
 bamp    amp     0       v = pwl(time,
 + 0, 0, 5.0000e-11, 0.01414,
 + 8.8462e-10, 0.01414, 9.3462e-10, 0.03166,
@@ -44,7 +46,8 @@ bamp    amp     0       v = pwl(time,
 + 6.1923e-09, 0.28217, 6.2423e-09, 0.35523,
 + 7.0769e-09, 0.35523, 7.1269e-09, 0.44721,
 + 7.9615e-09, 0.44721, 8.0115e-09, 0.56301,
-+ 8.8462e-09, 0.56301)
++ 8.8462e-09, 0.56301, 8.8962e-09, 0.70877,
++ 9.7308e-09, 0.70877)
 bsp     src_p   0       v = v(amp)*sin(3.267256e+11*time)
 bsn     src_n   0       v = -v(amp)*sin(3.267256e+11*time)
 rsp     src_p   rfin_p  50
@@ -58,12 +61,13 @@ xdrv    rfin_p  rfin_n  dc_p  dc_n  vb_drv  0                 pa_drv
 xist    dc_p    dc_n    ob_p  ob_n  vcc     vb_ist  0         pa_ist
 xout    qb_p    qb_n    qc_p  qc_n  vb_out  vcc     0  vdd 0 0 0  pa_out
 xbus    ob_p    ob_n    oc_p  oc_n  qb_p  qb_n  qc_p  qc_n  pa_out_bus
+xwire   qb_p    qb_n    qc_p  qc_n  0                         pa_out_wires
 xonet   oc_p    oc_n    rfout vcc   0                         pa_onet
 
 .control
 save v(rfout) i(vvcc) i(vvdd) i(vmob) v(qc_p) v(qc_n) v(xout.xu00.e)
 + v(xdrv.base_p) v(xdrv.base_n) v(dc_p) v(dc_n) v(qb_p) v(qb_n) v(vb_out) v(xdrv.xp0.e)
-tran 0.5p 8846.2p 0 0.5p
+tran 0.5p 9730.8p 0 0.5p
 linearize
 let dt = 0.5e-12
 let vsup = @vvcc[dc]
@@ -76,9 +80,9 @@ let vdb = v(xdrv.base_p) - v(xdrv.base_n)
 let vdc = v(dc_p) - v(dc_n)
 let vob = v(qb_p) - v(qb_n)
 let voc = v(qc_p) - v(qc_n)
-compose pin_rel values 0 7 14 18 21 24 26 28 30 32
+compose pin_rel values 0 7 14 18 21 24 26 28 30 32 34
 let pin_dbm = pin_rel - 30
-let nstep = 10
+let nstep = 11
 let pout_dbm = vector(nstep)*0
 let pae_pct = vector(nstep)*0
 let vce_min = vector(nstep)*0

@@ -9,6 +9,7 @@ replica against output current, trim mode then mission mode
 .include ../../ip/pa_out.sp
 .include ../../ip/pa_onet.sp
 .include ../../ip/henspan.sp
+.include out_wires.sp
 
 * --- supplies through 0.2 ohm and 100 pH ---------------------------------------
 
@@ -21,7 +22,7 @@ lvdd    vdd_l   vdd     100p
 
 * --- bias stand-in ---------------------------------------------------------------
 
-iob     vdd     vb_out  3m
+iob     vdd     vb_out  3.43m
 xrb0    vb_out  vb_out  vb_out  vb_out  0  0  pa_out_pair
 xrb1    vb_out  vb_out  vb_out  vb_out  0  0  pa_out_pair
 xrb2    vb_out  vb_out  vb_out  vb_out  0  0  pa_out_pair
@@ -46,6 +47,7 @@ xdrv    rfin_p  rfin_n  dc_p  dc_n  vb_drv  0                        pa_drv
 xist    dc_p    dc_n    ob_p  ob_n  vcc     vb_out   0               pa_ist
 xout    qb_p    qb_n    qc_p  qc_n  vb_rep  rep      trim_on  vdd 0 0 0  pa_out
 xbus    ob_p    ob_n    oc_p  oc_n  qb_p  qb_n  qc_p  qc_n  pa_out_bus
+xwire   qb_p    qb_n    qc_p  qc_n  0                         pa_out_wires
 xonet   oc_p    oc_n    rfout vcc_o 0                                pa_onet
 
 .control
@@ -58,7 +60,7 @@ let n2 = floor(30n/dt)
 let m1 = floor(57n/dt)
 let m2 = floor(60n/dt)
 
-* N = 48/16 = 3
+* N = 42/14 = 3
 let irep = mean(i(vmrep)[n1,n2])
 let iout = mean(i(vmout)[n1,n2])
 let iq_trim_ma = 1000*iout

@@ -9,6 +9,7 @@ rf chain s-parameters, differential input to single-ended output
 .include ../../ip/pa_out.sp
 .include ../../ip/pa_onet.sp
 .include ../../ip/henspan.sp
+.include out_wires.sp
 
 .param a1=1 a2=0
 
@@ -23,9 +24,10 @@ lvdd    vdd_l   vdd     100p
 
 * --- bias stand-in ---------------------------------------------------------------
 
-* Diode references as pa_bias builds them: 8 output units at 3 mA for vb_out
-* (about 20 ohm) and one driver unit at 0.625 mA for vb_drv.
-iob     vdd     vb_out  3m
+* Diode references as pa_bias builds them: 8 output units at 3.43 mA for
+* vb_out, the array's 0.43 mA a unit at 18 mA, and one driver unit at
+* 0.625 mA for vb_drv.
+iob     vdd     vb_out  3.43m
 xrb0    vb_out  vb_out  vb_out  vb_out  0  0  pa_out_pair
 xrb1    vb_out  vb_out  vb_out  vb_out  0  0  pa_out_pair
 xrb2    vb_out  vb_out  vb_out  vb_out  0  0  pa_out_pair
@@ -48,6 +50,7 @@ xdrv    rfin_p  rfin_n  dc_p  dc_n  vb_drv  0                 pa_drv
 xist    dc_p    dc_n    ob_p  ob_n  vcc     vb_out  0         pa_ist
 xout    qb_p    qb_n    qc_p  qc_n  vb_out  vcc     0  vdd 0 0 0  pa_out
 xbus    ob_p    ob_n    oc_p  oc_n  qb_p  qb_n  qc_p  qc_n  pa_out_bus
+xwire   qb_p    qb_n    qc_p  qc_n  0                         pa_out_wires
 xonet   oc_p    oc_n    rfout vcc   0                         pa_onet
 
 .control
