@@ -12,15 +12,16 @@ rrfp rfin_p 0 50
 rrfn rfin_n 0 50
 rload rfout 0 50
 
-* ---- simulator settings, as in trim.sp ----------------------------------------
-* trtol back to ngspice's default of 7, steps of up to 10 ns between edges
-* and KLU.
+* ---- simulator settings ------------------------------------------------------
+* trtol back to ngspice's default of 7, and KLU. The step stays at 1 ns at
+* most: with 10 ns steps and trtol at 7 the comparator's input pair stopped
+* the search at the slow-HBT, fast-passive crossing (timestep too small).
 .options klu
 
 .control
 save v(code4_pin) v(code3_pin) v(code2_pin) v(code1_pin) v(code0_pin) v(done_pin)
 set xtrtol=7
-tran 1n 1150n 0 10n
+tran 1n 1150n 0 1n
 meas tran code_bit4 find v(code4_pin) at=1150n
 meas tran code_bit3 find v(code3_pin) at=1150n
 meas tran code_bit2 find v(code2_pin) at=1150n

@@ -485,3 +485,48 @@ Fix
   no error. The figures move by 1e-5 of themselves or less (tt, with the
   fault applied, before and after). No other deck of the project runs an
   analysis after a DC sweep.
+
+26. The redrawn output array first over-neutralized the pairs
+=============================================================
+
+Cause
+  The output array was redrawn in four rows with its collector edge facing
+  pa_onet (doc/layout.rst, section 4), and both networks were re-centred on
+  its estimate. The sign-off sp bench on the extracted array then met every
+  row at slow_hot (16.49 / 15.66 / 15.52 dB at 42 / 52 / 62 GHz, 1.18 dB of
+  flatness), but with fast transistors and slow passives S21 peaked at
+  28.5 dB near 74 GHz, flatness was 4.70 dB and K fell to 3.28 at 77 GHz.
+  Each collector bus coupled 8.7 fF to the other side's Metal4 base bus,
+  which lay beside it, and the drawn array's differential feedback
+  capacitance was -4.1 fF where the schematic's is about zero. The coupling
+  adds to the dummies' neutralization and does not follow the HBT corner.
+
+Fix
+  The attempts on the redrawn array, each on the sign-off sp bench (signoff
+  sim, extracted pa_out, pa_bias and pa_dac):
+
+  1. Networks of the first drawing with the new array: 15.35 / 12.68 /
+     5.07 dB and 10.3 dB of flatness at slow_hot (design bench with the
+     array's estimated wiring).
+  2. pa_onet at n = 1.6 for the array's 95 fF differential, the interstage
+     at a = 1.2 and a driver of eight joined-emitter pair cells: every row
+     met at slow_hot and tt on the extracted array, the fast-HBT,
+     slow-passive crossing over-neutralized as above.
+  3. BASE_BUS_FIX
+
+27. The faster search deck stopped at the slow-HBT, fast-passive crossing
+=========================================================================
+
+Cause
+  The search transient was sped up by putting trtol back to ngspice's
+  default of 7 (XSPICE lowers it to 1 in any deck with A devices), letting
+  the step grow to 10 ns between tester edges, and factoring with KLU. At
+  the crossing of slow transistors with fast passives the search then
+  stopped at 568 ns with "timestep too small" in the comparator's input
+  pair. Each setting alone ran: trtol 7 with 1 ns steps found code 15 in
+  12 s, and 10 ns steps with XSPICE's trtol found it in 16 s.
+
+Fix
+  benches/search.sp keeps trtol at 7 and KLU but limits the step to 1 ns, as
+  before. The trim deck keeps 10 ns steps, which ran its 101 samples at the
+  five corners without a failure.

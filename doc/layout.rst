@@ -29,6 +29,16 @@ labelled on metal in the top cell.
 The block is 201 by 51 um. The table below lists its parts from bottom to
 top.
 
+Extraction gives no via resistance, so the reference units' emitter paths
+are drawn to the output array's. Each unit passes 8 Via2 at its emitter and
+2 Via2 and 2 Via1 at its ballast (10.1 ohm at the kit's 9 ohm a via), and
+each output pair 9 Via1 to its ballast and 12 each of Via1 to Via4 and 2
+TopVia1 to its strap (5.1 ohm a pair, 10.2 ohm a unit). With single vias
+the units carried 27 ohm each, which would have raised VB_OUT by about 7 mV
+against the array and Iq before trim by about 10%. XQD has 5.1 ohm, which a
+50 ohm driver unit would see if drawn with the same stacks. The layout
+script prints these counts.
+
 .. list-table:: pa_bias floorplan
    :header-rows: 1
 
@@ -51,9 +61,11 @@ top.
        in one NWell with a tie above and below
      -
    * - HBT references
-     - XQR1 to XQR8 with their rppd ballasts, 8 um apart, and XQD with its
+     - XQR1 to XQR7 with their rppd ballasts, 8 um apart, and XQD with its
        4 um ballast at the end
-     - separate instances side by side, so their area draws average
+     - separate instances side by side, so their area draws average; each
+       unit's emitter reaches its ballast through via arrays of 10.1 ohm,
+       against 10.2 ohm a unit in the output array
 
 3. pa_dac
 =========
@@ -80,191 +92,268 @@ dump units with their ballasts sit below the dump switches.
 4. pa_out
 =========
 
-The block is 395 by 124 um. The 32 pair cells stand in two rows of 16 at a
-22 um pitch, with an 8 um spacer between the eighth and ninth columns, so
-each row is 360 um long. The top row is the bottom row mirrored about the
-centre line of the collector channel between them. The replica cells take
-columns 1, 5, 9 and 13 of the bottom row and 2, 6, 10 and 14 of the top row,
-which is point-symmetric about the centre of the array. The replica switch,
-its pull-down and the rep_on inverter stand at the left end, beside the rep
-and rep_on labels.
+4.1 Floorplan
+-------------
 
-Each cell holds its two actives in a row next to the channel, xqp's column
-on the left and xqn's on the right (8.5 um apart, the NBL.c distance between
-collectors on different nets), and each column's dummy 7.6 um below its
-active: xkp under xqp and xkn under xqn, so each dummy's collector joins its
-active's collector within the cell. The two base buses run on Metal5 across
-the gap between the actives and the dummies, where every base terminal of
-the cell lies within 7 um of its bus. The 18.26 um MIM and the two rppd
-ballasts sit below the dummies, with the MIM's top edge 5 um below the lower
-base bus. The table below lists the parts of the bottom row from the channel
-outwards (y = 0 at the actives).
+The output array is placed with its collector edge facing pa_onet, and each
+collector bus runs directly over the devices whose collectors it joins. The
+first drawing, two rows of 16 pair cells facing a collector channel (395 by
+124 um), is kept below as the reference. Its feed from the channel's centre
+line to the array's edge was 61.8 um, so the collector bus carried 33.5 pH
+a side, and the 48 device connections of each collector (dummy lanes, Metal3
+stubs across the channel and via stacks) added 118 fF, where the output
+network absorbed about 161 fF in all.
 
-.. list-table:: pa_out floorplan, bottom row
+Each arrangement was estimated from its geometry before one was drawn, with
+the coefficients below.
+
+* A coupled pair of strips of width w, thickness t and centre distance D has
+  a loop inductance of (mu0/pi) ln(D/g) a unit length, with g = 0.2235 (w + t)
+  (Grover, Inductance Calculations, chapters on geometric mean distances and
+  parallel bars). A bus fed at its centre and tapped evenly acts as a twelfth
+  of its length. The feed counts in full, from the centre line between the
+  two collector buses to the array's edge.
+* TopMetal2 capacitance is Magic's: 3.23 aF/um2 of area and 31.2 aF/um of edge
+  to the substrate, and 227/(s + 1.89) aF/um between two lines s um apart.
+* Device capacitance is the schematic's at 52 GHz (out_alone with
+  ``--schematic``), 135 to 157 fF a collector for 24 units a side and 118 to
+  137 fF for 21. Each via stack from a collector to its bus was taken at
+  0.3 fF.
+* The replica ratio's standard deviation is 10% d sqrt(1/n_replica +
+  1/n_output), counted in instances, with the measured d of 0.47 to 0.54.
+
+All arrangements use the new pair cell of ip/pa_out.sp, whose two emitters
+are joined with one 50 ohm ballast and no bypass MIM. The differential
+signal sees the joined emitters at every frequency, and the common mode sees
+the same ballast as before, so the 32 MIMs that filled most of each old cell
+are gone. All keep N = 3. The table below compares three arrangements with
+the first drawing, at a column pitch of 9 um assumed before the pitch rule
+was known.
+
+.. list-table:: Output array arrangements, estimated before drawing
+   :header-rows: 1
+
+   * - Figure
+     - First drawing
+     - Two rows, edge-fed, 21 units
+     - Four rows, edge-fed, 24 units
+     - Four rows, edge-fed, 21 units
+   * - Output and replica cells
+     - 24 and 8
+     - 21 and 7
+     - 24 and 8
+     - 21 and 7
+   * - Collector buses, TopMetal2
+     - 10 um wide, D = 18 um, 360 um long
+     - 10 um wide over one device row each, D = 15 um, 420 um long
+     - 15 um wide over two device rows each, D = 20 um, 288 um long
+     - 15 um wide over two device rows each, D = 20 um, 250 um long
+   * - Feed plus a twelfth of the bus
+     - 61.8 + 30.0 um at 0.73 pH/um
+     - 12.5 + 35.0 um at 0.66 pH/um
+     - 17.5 + 24.0 um at 0.64 pH/um
+     - 17.5 + 20.8 um at 0.64 pH/um
+   * - Collector bus, a side
+     - 33.5 pH
+     - 15.6 pH
+     - 13.3 pH
+     - 12.3 pH
+   * - Collector wiring, to ground and to the other collector
+     - 118 fF in all (extracted)
+     - 40 and 14 fF
+     - 37 and 10 fF
+     - 34 and 8 fF
+   * - Collector capacitance, devices and wiring
+     - 251 to 274 fF (extracted)
+     - 172 to 191 fF
+     - 182 to 204 fF
+     - 160 to 179 fF
+   * - Base buses, Metal5 0.5 um wide and 4.5 um apart
+     - 89 to 94 fF a base, 12 pH and 3.5 ohm a side
+     - 25 fF of bus, 21 pH and 6.2 ohm a side
+     - 17 fF of bus, 14 pH and 4.2 ohm a side
+     - 15 fF of bus, 13 pH and 3.7 ohm a side
+   * - Replica ratio, standard deviation
+     - 1.36 to 1.56%
+     - 1.45 to 1.67%
+     - 1.36 to 1.56%
+     - 1.45 to 1.67%
+
+The two-row arrangement holds its 56 devices a row in one line, so its bus is
+the longest and reaches the 16 pH budget. The four-row arrangement with 24
+units meets the bus budget but leaves about 45 fF for the wiring of each
+collector at slow_cold, which the first drawing exceeded 2.6 times. The
+four-row arrangement with 21 units meets both budgets with margin and is
+drawn. Its replica spread reaches 1.67% at the largest d, against the plan's
+1.6%. The trim budget carries it (section 6 of the datasheet), because the
+worst trimmed error of the first array was 3.06% against 6%.
+
+4.2 Drawn array
+---------------
+
+The block is 219.0 by 33.8 um, of which the array takes 182.5 um. Its 28
+columns stand at a pitch of 6.51 um, one pair cell a column. The kit's deck
+checks the buried-layer spacing (NBL.b, NBL.c) only on drawn or
+NWell-derived nBuLay, which the fixed npn13G2 cell has neither of, so Act.b
+(0.21 um between the cells' Activ) sets the pitch. A replica column's
+collector then stands 1.8 um from its output neighbour's, which the deck
+does not check. The replica takes columns 1, 5, 9, 13, 18, 22 and 26. Seven
+of 28 columns cannot be placed symmetrically, so the replica's centroid lies
+0.62 um (0.095 of a pitch) from the output's, which under a linear gradient
+is a ratio error of under 0.01%.
+
+Each column holds, from the top edge that faces pa_onet, the dummy xkp, the
+active xqp, a middle band, the active xqn and the dummy xkn. The lower half
+of a column is the point reflection of the upper half, and alternate columns
+are mirrored, so each base lane serves one net down the whole column. The
+table below lists the parts of a column from the top edge down (y = 0 on the
+centre line between the collector buses).
+
+.. list-table:: pa_out floorplan, one column
    :header-rows: 1
 
    * - Part
      - Layer and place
      - Net
-   * - Far collector bus
-     - TopMetal2, 10 um wide, y = 19 to 29
-     - col_n (the top row's near bus)
-   * - Replica collector line
-     - Metal2, 1 um wide, y = 15, Metal4 over the spacer
-     - rep
-   * - Near collector bus
-     - TopMetal2, 10 um wide, y = 1 to 11
+   * - Collector bus
+     - TopMetal2, 9.64 um wide, y = 7.28 to 16.92, over xkp and the
+       collector half of xqp; each collector rises by one via stack
+       straight into it
      - col_p
-   * - Actives and collector stacks
-     - npn13G2 at y = 0, a stack to TopMetal2 on the near collector, a
-       1 um Metal3 stub across the channel from the far one
-     - col_p, col_n
-   * - Base buses
-     - Metal5, 0.5 um wide, centres 4.5 um apart, y = -2.2 and -6.7
-     - base_p, base_n
-   * - Dummies
-     - npn13G2 at y = -7.6
-     -
-   * - Ballasts, MIM
-     - rppd at y = -22.9, MIM from y = -30.3 to -12, reached by TopMetal1
-       and Metal5 tabs at the cell's edges
-     -
-   * - Emitter strap
-     - TopMetal2, 14 um wide, y = -34.3 to -20.3, over the MIMs
+   * - Dummy
+     - npn13G2 at y = 13.14, its base and emitter joined and taken down a
+       Metal2 lane beside the column to the base_n bus
+     - col_p, base_n
+   * - Active
+     - npn13G2 at y = 6.03, base towards the middle band
+     - col_p, base_p
+   * - vee strap, upper
+     - TopMetal1, 2.30 um wide, y = 2.48 to 4.78, over rep_b (Metal5)
      - vee
-   * - Replica base line
-     - Metal3, 0.6 um wide, y = -39.6
-     - rep_b
-   * - Replica emitter strap
-     - TopMetal2, 5 um wide, y = -44.3 to -39.3
+   * - Base buses
+     - Metal4, 1.0 um wide, at y = 1.65 (base_n) and -1.65 (base_p), each
+       on the side of the other net's collector bus
+     - base_n, base_p
+   * - Ballast and emitter join
+     - rppd w = 4 um l = 0.5 um at the column's centre, the two actives'
+       emitters joined above and below it
+     - e
+   * - vee_rep strap
+     - TopMetal1, 1.64 um wide, y = -0.82 to 0.82
      - vee_rep
-   * - Substrate tie
-     - ptap1 along the row, y = -46.3
+   * - vee strap, lower, and the lower half
+     - the reflection of the upper half, with rep (Metal3) under the strap
+     - vee, col_n
+   * - Ends
+     - ptap1 substrate ties at both ends, the replica switch, pull-down and
+       rep_on inverter at the left end
      - gnd
 
-The base taps are short because each column's two bases go to different
-buses. In xqp's column the active's base drops through a via stack onto the
-base_p bus just below it, and the dummy's base (tied to its emitter on
-Metal2) rises onto the base_n bus just above it. In xqn's column the active's
-base runs down a 0.3 um Metal1 line beside the column to the base_n bus, and
-the dummy's base climbs a Metal2 line to the base_p bus. The buses cross the
-emitter lines only at right angles, and no base line runs under a TopMetal2
-strap or collector bus. The replica cells' bases still run on Metal1 to the
-rep_b line in the outer strip, crossing the base buses on Metal1.
+The straps stand 2.5 um back from the collector buses, because each um of
+setback takes about 1.3 fF of bus fringe off each collector, and they keep
+the replica's strap 2.80 times the output's resistance so that both drop
+about 1 mV. The layout script prints the geometry that the estimates below
+use.
 
-Every bus is fed at the array's centre, where its port is labelled. In the
-spacer, two Metal2 links 0.6 um wide and 4 um apart join the top row's base
-buses to the bottom row's across the channel. The two rows' vee and
-vee_rep straps are labelled on each row and meet nowhere inside the block:
-the macro's ground plane joins them (joined in signoff/pa_out.toml), because
-a 2 um link across the spacer would have dropped 7.8 mV on vee against
-3.2 mV on vee_rep and upset the replica ratio. The straps keep the planned ratio of widths, 28 um for vee and 10 um
-for vee_rep in all. The collector buses are 8 um apart and the straps 5 um
-from their neighbours, because TopMetal2 lines wider than 5 um that run side
-by side for more than 50 um need 5 um (TM2.bR).
+4.3 Extracted capacitance
+-------------------------
 
 The table below gives the capacitance that Magic extracts on each port net
 at tt, summed over every wiring capacitor that touches it
-(``signoff extract signoff/pa_out.toml pa_out``, build/extracted/pa_out.spice).
-The base buses' targets are 80 fF a net with at most 10 fF between the two,
-and the collectors' 60 fF a net with at most 5 fF between the two.
+(``signoff extract signoff/pa_out.toml pa_out``, build/extracted/pa_out.spice,
+revision 69561e7). The whole block extracts 595 fF of wiring.
 
 .. list-table:: pa_out extracted wiring capacitance, tt
    :header-rows: 1
 
    * - Net
-     - Extracted, total (fF)
-     - Of which to gnd (fF)
-     - Largest coupling (fF)
+     - Total (fF)
+     - To gnd (fF)
+     - Largest couplings (fF)
    * - col_p / col_n
-     - 117.8 / 119.1
-     - 84.6 / 83.7
-     - emitters 10.5, other collector 6.1
+     - 53.0 / 53.1
+     - 30.2 / 30.4
+     - other base 8.7, vee 6.0, emitters 5.3, other collector under 0.3
    * - base_p / base_n
-     - 94.4 / 88.9
-     - 52.9 / 48.2
-     - other base 13.6, emitters 12.4 / 16.6, collectors 13.1 / 8.0
+     - 93.5 / 91.6
+     - 36.9 / 36.4
+     - vee 12.9 / 12.1, emitters 11.5 / 11.6, collector 8.7, other base 5.7
    * - vee
-     - 301.2
-     - 106.7
-     - emitters 153.9
+     - 160.7
+     - 42.0
+     - vee_rep 30.8, emitters 23.5, rep_b 15.6
    * - vee_rep
-     - 146.6
-     - 86.6
-     - vee 34.0
+     - 64.1
+     - 7.7
+     - vee 30.8
 
-The first drawing, with stacked Metal3 and Metal4 base buses 1.5 um wide and
-1.5 um apart in the outer strip, gave 380 and 404 fF on the bases, of which
-90 fF lay between them. About 40 fF of each base's remaining 90 fF is the
-fringe of its two 349 um Metal5 buses to the substrate, which only a shorter
-bus would cut. The rest is the 48 taps of each base with their via stacks,
-the spacer links and the couplings in the table. Buses 1 um wide, which halve
-the bus resistance below, raised the bases to 101.8 and 95.5 fF.
+Each collector's 53 fF is 42 device connections of about 0.86 fF and the
+bus. Of each connection, 0.28 fF lies inside the kit's npn13G2 cell and most
+of the rest in the TopMetal1 pad that TopVia2 needs. The couplings from a
+collector to the other side's base add to the neutralization. The estimate
+of 34 fF to ground took each stack at 0.3 fF, which is why the drawn figure
+is higher. Fewer connections a collector, such as Nx = 2 devices at half the
+count, would save about 15 fF.
 
-The collectors are drawn as in the first pass, so about 85 fF of each is
-still capacitance to the substrate: the two 360 um TopMetal2 buses (about
-25 fF, most of it at their edges) and the 48 device connections of each
-collector, which are the 24 dummy collector lanes (about 19 fF), the 12
-Metal3 stubs across the channel (about 22 fF) and the stacks. Dummy lanes of
-0.3 um Metal2 saved 2 fF a collector but added 2 fF between col_n and
-base_p, and were not kept.
+4.4 Bus, strap and via estimates
+--------------------------------
 
-The table below gives the estimates of bus inductance and strap resistance
-for the drawn geometry, by the method in ip/henspan.sp: a coupled pair has
-a loop inductance of (mu0/pi) ln(D/g) a unit length with g = 0.2235 (w + t),
-and a bus fed at its centre and tapped evenly acts as l/12 of line. The
-collector feed is the distance from the channel's centre line to the
-array's edge, as in ip/henspan.sp. The near row's bases are fed at their
-ports and the far row's through the spacer links (34.4 um for base_p,
-43.4 um for base_n, 38.9 um taken for the pair). Metal5 is 0.49 um thick at
-88 mohm/sq, TopMetal2 3 um thick at 11 mohm/sq, TopMetal1 18 mohm/sq.
+Extraction gives capacitance only, so the inductance and resistance of the
+drawn array are estimated from its geometry and lumped at the block's ports
+in ip/henspan.sp. The table below lists them. The base feed runs from the
+base buses to the array's bottom edge, where pa_ist's secondary meets it.
+Via resistance is the kit's (9 ohm per Via1 to Via4, 2.2 ohm per TopVia1 and
+1.1 ohm per TopVia2), and the devices of one net are taken in parallel. Metal4
+is 88 mohm/sq and TopMetal1 18 mohm/sq.
 
-.. list-table:: pa_out bus and strap estimates, drawn geometry
+.. list-table:: pa_out bus, strap and via estimates, drawn geometry
    :header-rows: 1
 
    * - Part
      - Geometry
-     - Line
      - Estimate
-   * - Collector
-     - TopMetal2 10 um wide, D = 18 um, 0.73 pH/um
-     - 61.8 um feed + 360/12 um = 91.8 um
-     - 67 pH loop, 33.5 pH a side
-   * - Base, near row
-     - Metal5 0.5 um wide, D = 4.5 um, 1.21 pH/um
-     - 349/12 um = 29.1 um
-     - 35 pH loop
-   * - Base, far row
-     - as near row, plus Metal2 links 0.6 um wide, D = 4 um, 1.12 pH/um
-     - 29.1 um + 38.9 um
-     - 79 pH loop
-   * - Base, rows in parallel
-     -
-     -
-     - 24 pH loop, 12 pH a side
+   * - Collector bus
+     - TopMetal2 9.64 um wide, D = 24.2 um, 0.86 pH/um; 16.9 um feed plus
+       182.5/12 um
+     - 27.6 pH loop, 13.8 pH a side
+   * - Collector vias
+     - one stack of about 39 ohm for each of 21 actives
+     - 1.9 ohm a side
+   * - Base bus and feed
+     - Metal4 1.0 um wide, D = 3.3 um, 0.92 pH/um; 182.5/12 um of bus plus
+       16.9 um of feed
+     - 29.4 pH loop, 14.7 pH a side
    * - Base resistance
-     - Metal5 bus 698 squares a row, links 65 squares
-     - near 5.1 ohm, far 10.8 ohm
+     - bus 16.1 ohm end to end over 12, feed 1.5 ohm, vias about 15 ohm a
+       device over 21
      - 3.5 ohm a side
-   * - vee strap
-     - TopMetal2 14 um wide, 25.7 squares a row
-     - 283 mohm a row, /12, two rows
-     - 11.8 mohm
-   * - vee_rep strap
-     - TopMetal2 5 um wide, 72 squares a row
-     - 792 mohm a row, /12, two rows
-     - 33 mohm
+   * - vee strap and ballast vias
+     - TopMetal1 2 x 2.30 um, 714 mohm end to end over 12; 5 ohm of vias a
+       pair over 21
+     - 0.30 ohm
+   * - vee_rep strap and ballast vias
+     - TopMetal1 1.64 um, 2003 mohm end to end over 12; 5 ohm of vias a pair
+       over 7
+     - 0.88 ohm
+   * - Neutralization loop
+     - each dummy's base lane runs 7 to 14 um to the opposite base bus inside
+       its column, about 1 pH/um with its return
+     - 7 to 14 pH with 3 fF of Cbc, resonant above 500 GHz, not lumped
 
-The narrow base buses that save the capacitance cost inductance and
-resistance. The estimates in ip/henspan.sp (16 pH a side on the collectors,
-7.5 pH a side on the bases) were made for a 44 um tall array.
+The via resistance in the ballast paths is equal for the output and the
+replica, 5 ohm on each 50 ohm pair ballast, so it shifts Iq before trim but
+not the replica ratio.
+
+4.5 Collector capacitance row
+-----------------------------
 
 The block's row is the capacitance that each collector presents at 52 GHz,
 with the bases AC-grounded and biased from VB_OUT at 0.86 V, the collectors
-at VCC and the replica off (benches/out_alone.sp, imag(Y)/omega). It is
-missed. The table below gives it on the merged extracted netlist from
-``signoff run signoff/pa_out.toml`` and on the schematic without wire loads
-from ``signoff sim signoff/pa_out.toml out_alone --schematic``.
+at VCC and the replica off (benches/out_alone.sp, imag(Y)/omega). It is held
+at the slow-HBT, fast-passive crossing too, where the top band edge binds.
+The table below gives it on the merged extracted netlist from ``signoff run
+signoff/pa_out.toml`` and on the schematic from ``signoff sim
+signoff/pa_out.toml out_alone --schematic`` (revision 69561e7).
 
 .. list-table:: Collector capacitance at 52 GHz, at most 200 fF
    :header-rows: 1
@@ -273,14 +362,20 @@ from ``signoff sim signoff/pa_out.toml out_alone --schematic``.
      - Extracted (fF)
      - Schematic (fF)
    * - tt
-     - 262.2
-     - 145.0
+     - 178.8
+     - 126.9
    * - slow_cold
-     - 274.4
-     - 156.7
+     - 189.3
+     - 137.1
    * - fast_hot
-     - 251.4
-     - 134.7
+     - 169.5
+     - 117.9
+   * - slow_hbt_fast_passives
+     - 197.3
+     - 145.3
+
+The first drawing gave 251 to 274 fF. The crossing leaves 2.7 fF of margin,
+so any added collector wiring needs fewer device connections first.
 
 5. Extraction
 =============

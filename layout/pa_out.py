@@ -25,20 +25,29 @@ LENGTH     = RIGHT - LEFT
 # half (xqn over xkn, col_n) is its point reflection about the column's
 # centre, so each base lane serves one net down the whole column. The actives
 # stand just clear of the ballast, and each collector bus covers its dummy row
-# and the collector half of its active row, which is all its stacks need.
+# and the collector half of its active row.
+#
+# The dummy is mirrored, so the two collector bars face each other across the
+# cells' common edge. A Metal1 strap joins them and one stack rises from its
+# middle, 2.6 um from either emitter. With a stack on each bar, the dummy's
+# Metal2 pad stood 0.26 um from its emitter, which is the other side's base,
+# and the extraction gave each collector 1.6 fF more to the other base.
 ROW        = 2.7                        # xqp outline, just clear of the ballast
 ACTIVE_Y   = ROW + 3.33                 # emitters of xqp and xqn
-DUMMY_Y    = ACTIVE_Y + 7.11            # emitters of xkp and xkn
-TOP        = DUMMY_Y + 3.78             # xkp outline, the array's top edge
+DUMMY_Y    = ACTIVE_Y + 2 * 3.78        # emitters of xkp and xkn, collector down
+TOP        = DUMMY_Y + 3.33             # xkp outline, the array's top edge
 SETBACK    = 2.5                        # bus edge to strap
 GAP        = 2 * (4.78 + SETBACK)       # between the collector buses
 BUS_W      = TOP - GAP / 2
-BAR        = 1.13                       # collector bar above the emitter
-BASE_BAR   = 1.14                       # base bar below the emitter
+BAR        = 1.13                       # emitter to collector bar
+BASE_BAR   = 1.14                       # emitter to base bar
+RISER_Y    = (ACTIVE_Y + DUMMY_Y) / 2   # collector stack, between the devices
+LINK_W     = 0.2                        # Metal1 between the collector bars
 LANE       = 2.2                        # base lanes, either side of the column
+LANE_W     = 0.2
 LANE_METAL = "Metal2"
 JOIN_W     = 0.4
-STEPS      = [("Metal2", "Via2"), ("Metal3", "Via3"), ("Metal4", "Via4")]
+STEPS      = [("Via1", "Metal2"), ("Via2", "Metal3"), ("Via3", "Metal4"), ("Via4", "Metal5")]
 
 # ---------------------------------------------------------------------------
 # Middle band
@@ -48,11 +57,11 @@ STEPS      = [("Metal2", "Via2"), ("Metal3", "Via3"), ("Metal4", "Via4")]
 # keeps the replica strap 2.8 times the output's resistance. The straps stand
 # back from the buses because each um takes about 1.3 fF of bus fringe off
 # each collector. The base buses lie in the two strap spaces, each on the
-# side of the other net's collector bus; rep_b and rep run under the vee
+# side of its own net's collector bus, and rep_b and rep run under the vee
 # straps.
 VEE        = (2.48, 4.78)               # and its reflection
 VEE_REP    = (-0.82, 0.82)
-BASE_Y     = {"base_n": 1.65, "base_p": -1.65}
+BASE_Y     = {"base_p": 1.65, "base_n": -1.65}
 BASE_W     = 1.0
 REP_B_Y    = 3.15                       # Metal5, under the upper vee strap
 REP_B_W    = 0.5
@@ -98,28 +107,24 @@ class Half:
     def via(self, x, y, bottom, top, columns=1):
         self.b.via(self.x(x), self.y(y), bottom, top, columns)
 
-    def npn(self, y):
-        self.b.npn13g2(self.x0, self.y(y), mirror=self.sign < 0)
+    def npn(self, y, mirror=False):
+        self.b.npn13g2(self.x0, self.y(y), mirror=(self.sign < 0) != mirror)
 
     def stack(self, y, top):
-        """Via stack from the collector bar at y, each level a step away from the emitter."""
-        # A stack centred on the bar puts its Metal2 pad 0.26 um from the
-        # emitter and its TopMetal1 pad over it, about 0.1 fF more from each
-        # collector to an emitter or, on a dummy, to the other base.
-        self.box("Via1", -0.095, y - 0.095, 0.095, y + 0.095)
-        for level, (metal, via) in enumerate(STEPS):
-            base = y - 0.1 + 0.25 * level
-            self.box(metal, -0.15, base, 0.15, base + 0.5)
+        """Via stack from Metal1 at y up to top, one via a level."""
+        self.box("Metal1", -0.15, y - 0.15, 0.15, y + 0.15)
+        for via, metal in STEPS:
+            self.box(via, -0.095, y - 0.095, 0.095, y + 0.095)
+            if metal == "Metal5":
+                self.box(metal, -0.31, y - 0.31, 0.31, y + 0.31)
+            else:
+                self.box(metal, -0.15, y - 0.25, 0.15, y + 0.25)
             if metal == top:
                 return
-            self.box(via, -0.095, base + 0.28, 0.095, base + 0.47)
-        pad = y + 0.55 + 0.31
-        self.box("Metal5", -0.31, pad - 0.31, 0.31, pad + 0.31)
-        self.box("TopVia1", -0.21, pad - 0.21, 0.21, pad + 0.21)
-        top_via = pad + 0.29
-        self.box("TopMetal1", -0.95, top_via - 0.95, 0.95, top_via + 0.95)
-        self.box("TopVia2", -0.45, top_via - 0.45, 0.45, top_via + 0.45)
-        self.box("TopMetal2", -1.0, top_via - 1.0, 1.0, top_via + 1.0)
+        self.box("TopVia1", -0.21, y - 0.21, 0.21, y + 0.21)
+        self.box("TopMetal1", -0.95, y - 0.95, 0.95, y + 0.95)
+        self.box("TopVia2", -0.45, y - 0.45, 0.45, y + 0.45)
+        self.box("TopMetal2", -1.0, y - 1.0, 1.0, y + 1.0)
 
 
 def column_x(k):
@@ -183,8 +188,14 @@ def _column(b, x0, flip, side, replica):
 
     # emitter join and base lanes, the whole column
     b.box("Metal2", x0 - JOIN_W / 2, -ACTIVE_Y, x0 + JOIN_W / 2, ACTIVE_Y)
-    b.box(LANE_METAL, lane_n - 0.15, -(ACTIVE_Y - BASE_BAR), lane_n + 0.15, DUMMY_Y - BASE_BAR)
-    b.box(LANE_METAL, lane_p - 0.15, -(DUMMY_Y - BASE_BAR), lane_p + 0.15, ACTIVE_Y - BASE_BAR)
+
+    # Each dummy's lane carries the other base under the collector bus. An
+    # output column runs its own base's lane on beside it to the dummy's
+    # collector bar, which gives each collector 1.0 fF more to its own base,
+    # for 0.6 fF more in all and 10 fF more on each base.
+    own = ACTIVE_Y - BASE_BAR if replica else DUMMY_Y - BAR
+    b.box(LANE_METAL, lane_n - LANE_W / 2, -own, lane_n + LANE_W / 2, DUMMY_Y + BASE_BAR)
+    b.box(LANE_METAL, lane_p - LANE_W / 2, -(DUMMY_Y + BASE_BAR), lane_p + LANE_W / 2, own)
 
     # ballast: e contact under the join, the other to the straps
     b.pcell("rppd", x0 + (BALLAST_X if side > 0 else BALLAST_X - TIE_X), -2.0, rotation=90,
@@ -200,7 +211,7 @@ def _column(b, x0, flip, side, replica):
     if replica:
         b.box("Metal1", patch[0], -1.98, patch[1], 1.98)
         _ballast_stack(b, stack_x, 0.0, 4, 2)
-        reach = DUMMY_Y + BAR + 0.4
+        reach = RISER_Y + 0.25
         b.box("Metal3", x0 - 0.15, -reach, x0 + 0.15, reach)
         for x in (lane_n, lane_p):
             b.via(x, REP_B_Y, LANE_METAL, "Metal5")
@@ -233,28 +244,24 @@ def _ballast_stack(b, x, y, rows, top_vias):
 
 
 def _half(h, replica):
-    """Active and dummy of one side, with their collector stacks and base taps."""
+    """Active and dummy of one side, with their collector strap, stack and base taps."""
     h.npn(ACTIVE_Y)
-    h.npn(DUMMY_Y)
+    h.npn(DUMMY_Y, mirror=True)
 
-    # dummy emitter onto its base, the via enclosed below the base bar
-    h.box("Metal2", -0.3, DUMMY_Y - 1.29, 0.3, DUMMY_Y - 0.5)
-    h.box("Via1", -0.095, DUMMY_Y - 1.235, 0.095, DUMMY_Y - 1.045)
-    h.box("Metal1", -0.3, DUMMY_Y - 1.45, 0.3, DUMMY_Y - 1.02)
+    # dummy emitter onto its base, the via enclosed above the base bar
+    h.box("Metal2", -0.3, DUMMY_Y + 0.5, 0.3, DUMMY_Y + 1.29)
+    h.box("Via1", -0.095, DUMMY_Y + 1.045, 0.095, DUMMY_Y + 1.235)
+    h.box("Metal1", -0.3, DUMMY_Y + 1.02, 0.3, DUMMY_Y + 1.45)
 
     # base bars out to the lanes: the active's inward, the dummy's outward
     h.box("Metal1", -LANE - 0.4, ACTIVE_Y - 1.26, -0.9, ACTIVE_Y - 1.02)
     h.via(-LANE, ACTIVE_Y - BASE_BAR, "Metal1", LANE_METAL, 2)
-    h.box("Metal1", 0.9, DUMMY_Y - 1.26, LANE + 0.4, DUMMY_Y - 1.02)
-    h.via(LANE, DUMMY_Y - BASE_BAR, "Metal1", LANE_METAL, 2)
+    h.box("Metal1", 0.9, DUMMY_Y + 1.02, LANE + 0.4, DUMMY_Y + 1.26)
+    h.via(LANE, DUMMY_Y + BASE_BAR, "Metal1", LANE_METAL, 2)
 
-    # collectors straight up into the bus, or onto the replica's own line
-    if replica:
-        for y in (ACTIVE_Y, DUMMY_Y):
-            h.stack(y + BAR, "Metal3")
-    else:
-        for y in (ACTIVE_Y, DUMMY_Y):
-            h.stack(y + BAR, "TopMetal2")
+    # collector bars joined, up into the bus or onto the replica's own line
+    h.box("Metal1", -LINK_W / 2, ACTIVE_Y + BAR, LINK_W / 2, DUMMY_Y - BAR)
+    h.stack(RISER_Y, "Metal3" if replica else "TopMetal2")
 
 
 def _ends(b):
@@ -346,7 +353,7 @@ def _report(b):
          % (LENGTH, BUS_W, GAP, GAP + BUS_W)),
         ("collector feed", "%.2f um, centre line to top edge" % TOP),
         ("base buses", "Metal4, %.1f um long, %.1f um wide, %.2f um centre to centre, %.1f ohm end to end"
-         % (LENGTH, BASE_W, BASE_Y["base_n"] - BASE_Y["base_p"], SHEET["Metal4"] * LENGTH / BASE_W)),
+         % (LENGTH, BASE_W, BASE_Y["base_p"] - BASE_Y["base_n"], SHEET["Metal4"] * LENGTH / BASE_W)),
         ("vee strap", "TopMetal1, 2 x %.2f um wide, %.1f um long, %.0f mohm end to end"
          % (vee_w / 2, LENGTH, 1e3 * SHEET["TopMetal1"] * LENGTH / vee_w)),
         ("vee_rep strap", "TopMetal1, %.2f um wide, %.1f um long, %.0f mohm end to end, %.2f times vee"
