@@ -5,42 +5,48 @@
 * extracted netlist replaces its schematic. The blocks come from henspan_lib.sp.
 
 * ---- output array buses, estimated --------------------------------------------
-* Extraction gives no inductance or resistance, so the buses of the output
-* array are lumped here. These are estimates for the four-row, edge-fed array
-* being drawn: 28 columns, the collector pair on TopMetal2 (15 um wide, 5 um
-* apart) over the device rows, about 250 um long and fed at the centre of the
-* edge facing pa_onet. A coupled pair has a loop inductance of (mu0/pi) ln(D/g)
-* a unit length, with g = 0.2235 (w + t) the geometric mean distance of a
-* strip (Grover, Inductance Calculations, chapters on geometric mean
-* distances and parallel bars). A bus fed at its centre that delivers its
-* current evenly along its length l acts as l/12 of line. The base values are
-* the first drawing's, kept until the new base routing is estimated.
-*   collector  17.5 um feed + 250/12 um at 0.64 pH/um    25 pH loop, 12.5 pH a side
-*   base       first drawing, two rows in parallel        24 pH loop, 12 pH a side
-*   base       Metal5 at 88 mohm/sq                        3.5 ohm a side
+* Extraction gives capacitance only, so the inductance and resistance of the
+* drawn output array (doc/layout.rst, section 4.4) are lumped here. The
+* collector pair is TopMetal2, 9.64 um wide and 24.2 um centre to centre,
+* over the device rows of a 182.5 um array whose collector edge faces pa_onet.
+* The base pair is Metal4, 1.0 um wide and 3.3 um apart, in the middle band,
+* fed from the array's bottom edge. A coupled pair has a loop inductance of
+* (mu0/pi) ln(D/g) a unit length, with g = 0.2235 (w + t) the geometric mean
+* distance of a strip (Grover, Inductance Calculations, chapters on geometric
+* mean distances and parallel bars). A bus fed at its centre that delivers its
+* current evenly along its length l acts as l/12 of line. Vias are the kit's
+* 9 ohm a Via1 to Via4, 2.2 ohm a TopVia1 and 1.1 ohm a TopVia2.
+*   collector  16.9 um feed + 182.5/12 um at 0.86 pH/um     27.6 pH loop, 13.8 pH a side
+*   collector  one stack a pair, two vias a level, 23 ohm, 21 in parallel  1.1 ohm a side
+*   base       16.9 um feed + 182.5/12 um at 0.92 pH/um     29.4 pH loop, 14.7 pH a side
+*   base       bus 16.1 ohm / 12, feed 1.5 ohm, vias 15 ohm / 21         3.5 ohm a side
 .subckt pa_out_bus ob_p ob_n oc_p oc_n qb_p qb_n qc_p qc_n
-lqbp  ob_p   qbr_p  12p
-lqbn  ob_n   qbr_n  12p
+lqbp  ob_p   qbr_p  14.7p
+lqbn  ob_n   qbr_n  14.7p
 rqbp  qbr_p  qb_p   3.5
 rqbn  qbr_n  qb_n   3.5
-lqcp  qc_p   oc_p   12.5p
-lqcn  qc_n   oc_n   12.5p
+lqcp  qc_p   qcr_p  13.8p
+lqcn  qc_n   qcr_n  13.8p
+rqcp  qcr_p  oc_p   1.1
+rqcn  qcr_n  oc_n   1.1
 .ends pa_out_bus
 
 * ---- emitter returns of the output array, estimated ---------------------------
-* The output cells and the replica cells return on TopMetal2 straps of their
-* own (11 mohm/sq), labelled on both rows, which the ground plane joins at the
-* array's centre and which meet only at the ground pin. So the replica's 6 mA
-* turning off at DONE moves the output's emitters by the pin's share alone
-* (30 uV, 0.04% of Iq). Each row's strap is 360 um long, fed at its centre and
-* tapped evenly, so acts as a twelfth of its end-to-end resistance. The
-* replica straps are about a third as wide, so both drop about 0.2 mV.
-*   output    14 um a row    25.7 squares a row, two rows    11.8 mohm
-*   replica   5 um a row     72 squares a row, two rows      33 mohm
-*   pin       TopMetal2 pad metal                            5 mohm, shared
+* The output cells and the replica cells return on TopMetal1 straps of their
+* own in the array's middle band, which meet only at the ground pin, so the
+* replica's 6 mA turning off at DONE moves the output's emitters by the pin's
+* share alone (30 uV, 0.04% of Iq). Each strap is fed at its centre and
+* tapped evenly, so it acts as a twelfth of its end-to-end resistance, and
+* the replica's is 2.8 times the output's, so both drop about 1 mV. The vias
+* from each ballast to its strap (5 ohm a pair) are equal in the output, the
+* replica and pa_bias's reference units, so they are left out here as they
+* are in pa_bias's extraction.
+*   output    TopMetal1, 2 x 2.30 um, 714 mohm end to end     59.5 mohm
+*   replica   TopMetal1, 1.64 um, 2003 mohm end to end        167 mohm
+*   pin       TopMetal2 pad metal                             5 mohm, shared
 .subckt pa_out_return vee_out vee_rep gnd
-rvo   vee_out  vee_pin  11.8m
-rvr   vee_rep  vee_pin  33m
+rvo   vee_out  vee_pin  59.5m
+rvr   vee_rep  vee_pin  167m
 rvp   vee_pin  gnd      5m
 .ends pa_out_return
 

@@ -55,7 +55,7 @@ kab4    lpb  lsb  0.5534
 * --- series inductor L2s -------------------------------------------------------
 
 * L2s = L2b - sqrt(t) L2a is 10.1 pH a leg here. The output array's base bus
-* carries 12 pH a side (henspan.sp), more than that, so L2s is left out and
+* carries 14.7 pH a side (henspan.sp), more than that, so L2s is left out and
 * the secondary's ends are the network's output.
 
 * --- L3 across the output bases -----------------------------------------------

@@ -16,25 +16,26 @@
 * --- transformer, Lp = Ls = 102.0 pH, k = 0.660 (equation 6) ----------------
 
 * Centre-tapped primary in two halves of 36.42 pH coupled 0.4, each coupled
-* 0.552 to the secondary. The output array's collector bus carries 12.5 pH a
-* side (henspan.sp), so each half is drawn at 23.92 pH with the same mutual
-* inductances, coupled 0.609 to the other half and 0.682 to the secondary.
+* 0.552 to the secondary. The drawn output array's collector bus carries
+* 13.8 pH a side (henspan.sp), so each half is drawn at 22.62 pH with the same
+* mutual inductances, coupled 0.644 to the other half and 0.701 to the
+* secondary.
 * Rdc is TopMetal2 at 2 ohm per nH; Rp sets Q = 12 at 52 GHz.
-rpadc   col_p   pa_i    0.067
-lpa     pa_i    vcc     23.92p
-rpap    pa_i    vcc     141.7
-rpbdc   vcc     pb_i    0.067
-lpb     pb_i    col_n   23.92p
-rpbp    pb_i    col_n   141.7
+rpadc   col_p   pa_i    0.063
+lpa     pa_i    vcc     22.62p
+rpap    pa_i    vcc     134.0
+rpbdc   vcc     pb_i    0.063
+lpb     pb_i    col_n   22.62p
+rpbp    pb_i    col_n   134.0
 
 * secondary grounded at one end, the balun to single-ended RFOUT
 rsdc    sec     s_i     0.204
 ls      s_i     gnd     101.97p
 rsp     s_i     gnd     431.5
 
-kpp     lpa  lpb  0.6091
-kps1    lpa  ls   0.6815
-kps2    lpb  ls   0.6815
+kpp     lpa  lpb  0.6441
+kps1    lpa  ls   0.7008
+kps2    lpb  ls   0.7008
 
 * --- series inductor L2s = 48.2 pH (equation 6) -------------------------------
 

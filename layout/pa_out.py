@@ -42,6 +42,7 @@ BUS_W      = TOP - GAP / 2
 BAR        = 1.13                       # emitter to collector bar
 BASE_BAR   = 1.14                       # emitter to base bar
 RISER_Y    = (ACTIVE_Y + DUMMY_Y) / 2   # collector stack, between the devices
+STACK_PITCH = 0.41                      # vias of a stack level, along the link
 LINK_W     = 0.2                        # Metal1 between the collector bars
 LANE       = 2.2                        # base lanes, either side of the column
 LANE_W     = 0.2
@@ -111,14 +112,22 @@ class Half:
         self.b.npn13g2(self.x0, self.y(y), mirror=(self.sign < 0) != mirror)
 
     def stack(self, y, top):
-        """Via stack from Metal1 at y up to top, one via a level."""
-        self.box("Metal1", -0.15, y - 0.15, 0.15, y + 0.15)
+        """Via stack from Metal1 at y up to top, two vias a level.
+
+        One via a level is about 39 ohm a stack, 1.9 ohm a side over 21
+        stacks in series with the collectors, which cost 2 dB of flatness and
+        3 points of PAE at slow_hot. Two in a column along the link give
+        about 21 ohm. Three gave 16 ohm but 3 fF more on each collector,
+        past the 200 fF that the output network absorbs."""
+        rows = [y - STACK_PITCH / 2, y + STACK_PITCH / 2]
+        self.box("Metal1", -0.15, rows[0] - 0.15, 0.15, rows[-1] + 0.15)
         for via, metal in STEPS:
-            self.box(via, -0.095, y - 0.095, 0.095, y + 0.095)
+            for row in rows:
+                self.box(via, -0.095, row - 0.095, 0.095, row + 0.095)
             if metal == "Metal5":
-                self.box(metal, -0.31, y - 0.31, 0.31, y + 0.31)
+                self.box(metal, -0.31, rows[0] - 0.2, 0.31, rows[-1] + 0.2)
             else:
-                self.box(metal, -0.15, y - 0.25, 0.15, y + 0.25)
+                self.box(metal, -0.15, rows[0] - 0.25, 0.15, rows[-1] + 0.25)
             if metal == top:
                 return
         self.box("TopVia1", -0.21, y - 0.21, 0.21, y + 0.21)
@@ -190,10 +199,12 @@ def _column(b, x0, flip, side, replica):
     b.box("Metal2", x0 - JOIN_W / 2, -ACTIVE_Y, x0 + JOIN_W / 2, ACTIVE_Y)
 
     # Each dummy's lane carries the other base under the collector bus. An
-    # output column runs its own base's lane on beside it to the dummy's
-    # collector bar, which gives each collector 1.0 fF more to its own base,
-    # for 0.6 fF more in all and 10 fF more on each base.
-    own = ACTIVE_Y - BASE_BAR if replica else DUMMY_Y - BAR
+    # output column runs its own base's lane on beside it up to the collector
+    # stack, which gives each collector some coupling to its own base to
+    # offset the other's. Running it on to the dummy's collector bar gave
+    # 1.0 fF more of that but 0.6 fF more of collector capacitance, which the
+    # collector stacks' via pairs left no room for.
+    own = ACTIVE_Y - BASE_BAR if replica else RISER_Y
     b.box(LANE_METAL, lane_n - LANE_W / 2, -own, lane_n + LANE_W / 2, DUMMY_Y + BASE_BAR)
     b.box(LANE_METAL, lane_p - LANE_W / 2, -(DUMMY_Y + BASE_BAR), lane_p + LANE_W / 2, own)
 
