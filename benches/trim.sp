@@ -31,18 +31,18 @@ rload rfout 0 50
 
 * ---- simulator settings ------------------------------------------------------
 * XSPICE cuts trtol to 1 in any deck with A devices, and xtrtol puts back
-* ngspice's default of 7, which needs two thirds of the time points. The
-* step may grow to 10 ns between edges, and linearize then puts the saved
-* vectors on a 1 ns grid, so a 5 ns window needs no time points of its own.
-* KLU factors the matrix in half the time of Sparse. Together they halve the
-* run and move no figure by more than 0.01% of Iq.
+* ngspice's default of 7, which needs two thirds of the time points. KLU
+* factors the matrix in half the time of Sparse. The step stays at 1 ns at
+* most: with 10 ns steps and trtol at 7 one mismatch sample at slow_hot
+* stopped with "timestep too small". linearize puts the saved vectors on a
+* 1 ns grid for the measures.
 .options klu
 
 .control
 save i(l.xdut.xonet.lpa) i(l.xdut.xonet.lpb) v(vcc_pin) v(vdd_pin) i(vvcc) i(vvdd)
 save v(code4_pin) v(code3_pin) v(code2_pin) v(code1_pin) v(code0_pin)
 set xtrtol=7
-tran 1n 1300n 0 10n
+tran 1n 1300n 0 1n
 linearize
 let iq = i(l.xdut.xonet.lpb) - i(l.xdut.xonet.lpa)
 let pdc = -v(vcc_pin)*i(vvcc) - v(vdd_pin)*i(vvdd)

@@ -252,7 +252,101 @@ that covers it.
        states where abs(Delta) peaks.
      - stab bench at five corners, worst 0.0075 (fast_cold, extracted core); rf_pa at tt.
 
-3. Run time
+3. Review of the drawn core
+===========================
+
+The drawn core was reviewed as layout, extracted netlists and CI logs, and
+ngspice's own sp analysis was run on the sp bench's mission decks at the five
+corners, where it reproduced the printed S-parameters to four digits. The
+plan's budgets were then recomputed by hand. The table below gives each
+finding with its fix and the run that covers it. Results name the CI run of
+revision CIREV (extracted pa_out, pa_bias and pa_dac, the other blocks as
+schematics).
+
+.. list-table:: Findings on the drawn core
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run, result
+   * - C1
+     - The first drawn output array presented 250 to 273 fF on each
+       collector and 33.5 pH of bus, which moved the band to 33.5 to
+       47.5 GHz at tt: S21 at 62 GHz was -0.54 dB at slow_hot, flatness
+       11.9 to 14.9 dB, Psat 5.79 dBm and PAE 2.1% there.
+     - high
+     - The array is redrawn in four rows with its collector edge facing
+       pa_onet and its buses over the devices (doc/layout.rst, section 4),
+       and both networks are re-centred on its extraction.
+     - col_cap at its four corners (signoff/pa_out.toml): RES_COLCAP. Every
+       locked row at the five corners and every crossing row: RES_ROWS.
+   * - C2
+     - pa_onet absorbed n C1 = 80.6 fF differential, 161 fF a collector,
+       not the 200 fF budgeted.
+     - high
+     - The array and n were chosen together: the redrawn collector presents
+       169 to 197 fF and pa_onet takes n = 1.6 (46 to 52 ohm between the
+       collectors), with Psat, least Vce and PAE rechecked at that load.
+     - pa bench at the five corners: RES_PA.
+   * - C3
+     - A two-dimensional array shortens the bus, not the feed, so four rows
+       of eight fed at the centre would still carry about 48 pH a side.
+     - high
+     - The budget is the feed plus a twelfth of the bus, the arrangements
+       were ranked by it before drawing, and the collector edge faces
+       pa_onet: 16.9 um of feed and 182.5 um of bus, 13.8 pH a side.
+     - Estimate from the drawn GDS in doc/layout.rst (section 4.4) and in
+       ip/henspan.sp; the sp rows with it: RES_SP.
+   * - C4
+     - No arrangement of 32 pair cells at 22 um can bring the base wiring to
+       45 fF.
+     - high
+     - No fixed base budget. The interstage is re-centred on the drawn base
+       load (92 to 94 fF a base of wiring) at a = 1.2, and the driver's DC
+       power counts in PAE; the driver is back to eight cells a side.
+     - pae_peak at the five corners: RES_PAE.
+   * - C5
+     - A bypass MIM over the devices would add 86 to 115 fF to a base bus
+       under it.
+     - medium
+     - Dropped: each pair's emitters are joined with one ballast, so the
+       array has no bypass MIM at all.
+     - Extracted base capacitance in doc/layout.rst (section 4.3): 91.6 and
+       93.5 fF, with no MIM in the netlist.
+   * - C6
+     - The run-time budget left out the crossings and the extracted pa
+       runs, and trim took 70 to 112 CPU-minutes against 61.
+     - medium
+     - The search and trim transients run at ngspice's own trtol with KLU,
+       and the trim deck's step may grow to 10 ns between tester edges,
+       which halves each trim run with every figure within 0.01% of Iq.
+     - Two CI runs in fresh clones, section 4: RES_CI.
+   * - C7
+     - pa_dac's row dac_dnl took 20 samples with no corners key, so it ran
+       at tt alone.
+     - medium
+     - The row names tt, slow_cold and fast_hot.
+     - signoff run signoff/pa_dac.toml: RES_DNL.
+   * - C8
+     - make touchstone ignored the exit status of signoff sim; the pa bench
+       integrated with gear at 0.5 ps; ngspice has no mutual heating; the
+       kit's area draw scales the dummies too; section 4.2 of the plan
+       budgeted a 1% ratio spread.
+     - low
+     - touchstone stops on a run that failed; the pa bench integrates with
+       trap; the trim budget states the mutual heating and the dummies'
+       neutralization error as estimates; the ratio spread is carried at
+       its measured size.
+     - pa at tt reads 0.08 dB more Psat on trap, in 55 s of mission run
+       against 75 s. Model bench trim budget: replica and output within
+       0.01 K of each other during the search, the array 0.24 K cooler
+       (0.60% of Iq) once the replica turns off, 2.18% of Cbc of random
+       neutralization error a side. RES_TRIM.
+
+4. Run time
 ===========
 
 One whole ``.ci/run`` in a fresh clone of revision 46036d8, with an empty

@@ -512,7 +512,14 @@ Fix
      at a = 1.2 and a driver of eight joined-emitter pair cells: every row
      met at slow_hot and tt on the extracted array, the fast-HBT,
      slow-passive crossing over-neutralized as above.
-  3. BASE_BUS_FIX
+  3. The base buses moved to their own collectors' sides and the dummies
+     mirrored, so that each collector couples 6.2 fF to the other base and
+     1.8 fF to its own, and one stack a pair joins both collectors: 2.23 dB
+     of flatness and K of 45 at the fast-HBT, slow-passive crossing, 1.48 dB
+     and K of 54 at fast_cold. Most of the cross coupling was the dummies'
+     emitter metal facing their own collectors (5.9 fF, 3 fF of it inside
+     the kit's npn13G2 cell), not the buses, so transposing the buses alone
+     would have recovered about 0.65 fF. This is the drawing now.
 
 27. The faster search deck stopped at the slow-HBT, fast-passive crossing
 =========================================================================
@@ -528,5 +535,42 @@ Cause
 
 Fix
   benches/search.sp keeps trtol at 7 and KLU but limits the step to 1 ns, as
-  before. The trim deck keeps 10 ns steps, which ran its 101 samples at the
-  five corners without a failure.
+  before. The trim deck had kept 10 ns steps, which ran its 101 samples at
+  the five corners on the first drawn array, but on the redrawn core one
+  sample (slow_hot, sample 13) stopped the same way in the driver, so it
+  limits the step to 1 ns too.
+
+28. The collector vias took the peak PAE under 9% at slow_hot
+=============================================================
+
+Cause
+  Extraction gives capacitance only, so the via resistance of the output
+  array's collector stacks never reached the benches. At the kit's 9 ohm a
+  Via1 to Via4, a stack with one via a level is about 39 ohm, and 21 stacks
+  in parallel put 1.95 ohm in series with each collector. The collector's
+  own impedance at 52 GHz is a parallel 25 ohm and 190 fF a side, whose
+  series real part is about 7 ohm, so that resistance costs more than a
+  tenth of the output power. Lumped in ip/henspan.sp, it took flatness at
+  slow_hot from 1.30 to 3.26 dB and peak PAE from 9.62 to 6.44% (sp and pa
+  benches, signoff sim, extracted array).
+
+Fix
+  Three attempts on the redrawn array, each with the collector-via estimate
+  of its own stacks in ip/henspan.sp, pa and sp benches at slow_hot:
+
+  1. One via a level, 1.95 ohm a side: PAE 6.44%, Psat 8.45 dBm, flatness
+     3.26 dB; col_cap 197.3 fF at the slow-HBT, fast-passive crossing.
+  2. Three vias a level in a column along the collector link, 0.85 ohm a
+     side: PAE 8.28%, Psat 9.31 dBm, flatness 2.22 dB; col_cap 200.6 fF at
+     the crossing, over its 200 fF.
+  3. Two vias a level, 1.1 ohm a side, and the own base's lane stopped at
+     the stack, which saved 0.6 fF of collector capacitance: PAE 7.93%,
+     Psat 9.15 dBm, flatness 2.43 dB; col_cap 198.5 fF at the crossing.
+     This is the drawing now.
+
+  Peak PAE at slow_hot stays under the specification's 9% and is listed
+  in signoff/pending. The collector stacks can take no more vias within
+  200 fF a collector, which is what pa_onet absorbs at the crossing. Units
+  of Nx = 2 at half the count would halve the device connections of each
+  collector and free about 15 fF for via arrays, at the cost of a new
+  replica ratio and new pa_bias reference units, and have not been tried.

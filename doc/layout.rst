@@ -205,9 +205,11 @@ is a ratio error of under 0.01%.
 Each column holds, from the top edge that faces pa_onet, the dummy xkp, the
 active xqp, a middle band, the active xqn and the dummy xkn. The lower half
 of a column is the point reflection of the upper half, and alternate columns
-are mirrored, so each base lane serves one net down the whole column. The
-table below lists the parts of a column from the top edge down (y = 0 on the
-centre line between the collector buses).
+are mirrored. Each dummy is turned so that its collector bar faces its
+active's, a Metal1 link joins the two bars, and one via stack rises between
+the devices into the bus, so each collector has 21 connections rather than
+42. The table below lists the parts of a column from the top edge down
+(y = 0 on the centre line between the collector buses).
 
 .. list-table:: pa_out floorplan, one column
    :header-rows: 1
@@ -217,26 +219,32 @@ centre line between the collector buses).
      - Net
    * - Collector bus
      - TopMetal2, 9.64 um wide, y = 7.28 to 16.92, over xkp and the
-       collector half of xqp; each collector rises by one via stack
-       straight into it
+       collector half of xqp
      - col_p
    * - Dummy
-     - npn13G2 at y = 13.14, its base and emitter joined and taken down a
-       Metal2 lane beside the column to the base_n bus
+     - npn13G2 at y = 13.59, collector bar down, its base and emitter joined
+       and taken down a 0.2 um Metal2 lane beside the column to the base_n
+       bus
      - col_p, base_n
+   * - Collector stack
+     - Metal1 link 0.2 um wide between the two collector bars, and at
+       y = 9.81 a stack with two vias at each of Via1 to Via4, one TopVia1
+       and one TopVia2 into the bus
+     - col_p
    * - Active
-     - npn13G2 at y = 6.03, base towards the middle band
+     - npn13G2 at y = 6.03, base towards the middle band; in output columns
+       its base lane runs on up to the stack, beside the dummy's lane
      - col_p, base_p
    * - vee strap, upper
      - TopMetal1, 2.30 um wide, y = 2.48 to 4.78, over rep_b (Metal5)
      - vee
    * - Base buses
-     - Metal4, 1.0 um wide, at y = 1.65 (base_n) and -1.65 (base_p), each
-       on the side of the other net's collector bus
-     - base_n, base_p
+     - Metal4, 1.0 um wide, at y = 1.65 (base_p) and -1.65 (base_n), each on
+       its own collector's side
+     - base_p, base_n
    * - Ballast and emitter join
      - rppd w = 4 um l = 0.5 um at the column's centre, the two actives'
-       emitters joined above and below it
+       emitters joined on Metal2 across it
      - e
    * - vee_rep strap
      - TopMetal1, 1.64 um wide, y = -0.82 to 0.82
@@ -255,13 +263,24 @@ the replica's strap 2.80 times the output's resistance so that both drop
 about 1 mV. The layout script prints the geometry that the estimates below
 use.
 
+The wiring couples each collector to both bases. Coupling to the other
+side's base adds to the dummies' neutralization and does not follow the HBT
+corner, so the first version of this floorplan, with each base bus on the
+other collector's side and each dummy's emitter metal facing its own
+collector, was over-neutralized (doc/failures.rst, note 26). Of its 8.7 fF
+from a collector to the other base, 5.9 fF came from the dummies' emitter
+metal, 3 fF of it inside the kit's npn13G2 cell, and 0.65 fF from the base
+bus. The buses now lie on their own collectors' sides, the dummies are
+mirrored, and the own base's lane runs beside the dummy's, which leaves
+6.2 fF to the other base against 1.8 fF to its own.
+
 4.3 Extracted capacitance
 -------------------------
 
 The table below gives the capacitance that Magic extracts on each port net
 at tt, summed over every wiring capacitor that touches it
 (``signoff extract signoff/pa_out.toml pa_out``, build/extracted/pa_out.spice,
-revision 69561e7). The whole block extracts 595 fF of wiring.
+revision 72ec882). The first drawing's collectors carried 118 fF each.
 
 .. list-table:: pa_out extracted wiring capacitance, tt
    :header-rows: 1
@@ -269,31 +288,29 @@ revision 69561e7). The whole block extracts 595 fF of wiring.
    * - Net
      - Total (fF)
      - To gnd (fF)
-     - Largest couplings (fF)
+     - Couplings (fF)
    * - col_p / col_n
-     - 53.0 / 53.1
-     - 30.2 / 30.4
-     - other base 8.7, vee 6.0, emitters 5.3, other collector under 0.3
+     - 54.2 / 54.0
+     - 34.3 / 34.4
+     - other base 6.2, own base 1.8, other collector under 0.1
    * - base_p / base_n
-     - 93.5 / 91.6
-     - 36.9 / 36.4
-     - vee 12.9 / 12.1, emitters 11.5 / 11.6, collector 8.7, other base 5.7
+     - 97.5 / 97.3
+     - 41.9 / 40.8
+     - other base 6.4, collectors 8.0
    * - vee
-     - 160.7
-     - 42.0
-     - vee_rep 30.8, emitters 23.5, rep_b 15.6
+     - 158.8
+     - 42.6
+     - vee_rep, emitters and rep_b
    * - vee_rep
-     - 64.1
-     - 7.7
-     - vee 30.8
+     - 63.9
+     - 7.8
+     - vee
 
-Each collector's 53 fF is 42 device connections of about 0.86 fF and the
-bus. Of each connection, 0.28 fF lies inside the kit's npn13G2 cell and most
-of the rest in the TopMetal1 pad that TopVia2 needs. The couplings from a
-collector to the other side's base add to the neutralization. The estimate
-of 34 fF to ground took each stack at 0.3 fF, which is why the drawn figure
-is higher. Fewer connections a collector, such as Nx = 2 devices at half the
-count, would save about 15 fF.
+Each collector's 54 fF is its 21 stacks with their links and the bus. Of
+each device connection about 0.28 fF lies inside the kit's npn13G2 cell and
+most of the rest in the TopMetal1 pad that TopVia2 needs. A third via at
+each level of the stacks added 3 fF a collector. Fewer connections a
+collector, such as Nx = 2 devices at half the count, would free about 15 fF.
 
 4.4 Bus, strap and via estimates
 --------------------------------
@@ -317,8 +334,9 @@ is 88 mohm/sq and TopMetal1 18 mohm/sq.
        182.5/12 um
      - 27.6 pH loop, 13.8 pH a side
    * - Collector vias
-     - one stack of about 39 ohm for each of 21 actives
-     - 1.9 ohm a side
+     - one stack a pair, two vias at each of Via1 to Via4 (18 ohm), TopVia1
+       and TopVia2 (3.3 ohm) and the Metal1 link (1.5 ohm), 21 in parallel
+     - 1.1 ohm a side
    * - Base bus and feed
      - Metal4 1.0 um wide, D = 3.3 um, 0.92 pH/um; 182.5/12 um of bus plus
        16.9 um of feed
@@ -336,13 +354,18 @@ is 88 mohm/sq and TopMetal1 18 mohm/sq.
        over 7
      - 0.88 ohm
    * - Neutralization loop
-     - each dummy's base lane runs 7 to 14 um to the opposite base bus inside
-       its column, about 1 pH/um with its return
-     - 7 to 14 pH with 3 fF of Cbc, resonant above 500 GHz, not lumped
+     - each dummy's base lane runs about 12 um to the opposite base bus
+       inside its column, about 1 pH/um with its return
+     - about 12 pH with 3 fF of Cbc, resonant near 800 GHz, not lumped
 
-The via resistance in the ballast paths is equal for the output and the
-replica, 5 ohm on each 50 ohm pair ballast, so it shifts Iq before trim but
-not the replica ratio.
+The via resistance in the ballast paths is 5 ohm on each 50 ohm pair
+ballast, equal for the output and the replica and matched by pa_bias's
+reference units (section 2), so it is left out of the benches like the
+reference's. The collector vias are the costly part: at slow_hot the pa
+bench gave 9.62% of peak PAE with none, 8.28% with 0.85 ohm (three vias a
+level) and 7.93% with the drawn 1.1 ohm, and 6.44% with single vias
+(1.95 ohm). The series resistance meets the collector's series real part of
+about 7 ohm, so each ohm costs about 1.5 points of PAE there.
 
 4.5 Collector capacitance row
 -----------------------------
@@ -353,7 +376,7 @@ at VCC and the replica off (benches/out_alone.sp, imag(Y)/omega). It is held
 at the slow-HBT, fast-passive crossing too, where the top band edge binds.
 The table below gives it on the merged extracted netlist from ``signoff run
 signoff/pa_out.toml`` and on the schematic from ``signoff sim
-signoff/pa_out.toml out_alone --schematic`` (revision 69561e7).
+signoff/pa_out.toml out_alone --schematic`` (revision 72ec882).
 
 .. list-table:: Collector capacitance at 52 GHz, at most 200 fF
    :header-rows: 1
@@ -362,20 +385,20 @@ signoff/pa_out.toml out_alone --schematic`` (revision 69561e7).
      - Extracted (fF)
      - Schematic (fF)
    * - tt
-     - 178.8
+     - 180.1
      - 126.9
    * - slow_cold
-     - 189.3
+     - 190.6
      - 137.1
    * - fast_hot
-     - 169.5
+     - 170.9
      - 117.9
    * - slow_hbt_fast_passives
-     - 197.3
+     - 198.5
      - 145.3
 
-The first drawing gave 251 to 274 fF. The crossing leaves 2.7 fF of margin,
-so any added collector wiring needs fewer device connections first.
+The first drawing gave 251 to 274 fF. The crossing leaves 1.5 fF of margin,
+which sets the collector stacks at two vias a level.
 
 5. Extraction
 =============
@@ -408,21 +431,21 @@ the device counts and the wiring capacitance that Magic extracts.
      - 32 MOS, 4 npn13G2, 4 rppd
      - 5,169 fF
    * - pa_out
-     - 228
-     - 43 MOS, 128 npn13G2, 64 rppd, 32 cap_cmim
-     - 4 MOS, 128 npn13G2, 64 rppd, 32 cap_cmim
-     - 1,548 fF
+     - 144
+     - 43 MOS, 112 npn13G2, 28 rppd
+     - 4 MOS, 112 npn13G2, 28 rppd
+     - 606 fF
 
-The extracted netlist is flat. Its 128 npn13G2 are numbered (X139 to X266
+The extracted netlist is flat. Its 112 npn13G2 are numbered (X71 to X182
 in pa_out) and the cells' inner nets are named after the emitters
 (emitter, emitter_, and so on), because the pair cells are interchangeable
 and LVS matches them in no fixed order. A probe through the schematic's
 hierarchy, such as @q.xdut.xout.xr00.xqp.qnpn13g2[ic], does not resolve on
 it. The trim bench reads the replica's and the output's emitter currents in
 the strap resistors of ip/henspan.sp instead. layout/merge_fingers.py names
-the emitters of one output cell xu00_ep and xu00_en (the first active p unit
-and the unit whose bypass joins it), so that the pa bench reads the output
-pair's Vce there as it does on the schematic.
+the joined emitter of one output cell xu00_e (the node of the first active p
+unit, which must also reach an active n unit), so that the pa bench reads the
+output pair's Vce there.
 
 6. Figures on the extracted netlists
 ====================================

@@ -70,18 +70,17 @@ xr3x    sec_p   sec_n   gnd  rppd  w=2.35u  l=2u
 
 * --- driver-side resonator ----------------------------------------------------
 
-* R1 is 2 x 150 ohm to the centre tap before scaling (2 x 125 ohm here), far
-* above the prototype's 2 x 40 ohm. The winding losses, the resistor across L3
-* and the output pair's input already damp the band. At slow_hot 2 x 48 ohm
-* here left the flatness at 2.4 dB and cut the peak PAE from 11.6% to 9.2%,
-* through the extra drive that it burns.
+* R1 is 2 x 250 ohm to the centre tap here, far above the prototype's
+* 2 x 40 ohm. The winding losses, the resistor across L3 and the output
+* pair's input already damp the band. Every step down burns drive: at
+* slow_hot 2 x 125 ohm gave 0.6 points less peak PAE on the drawn array.
 * rppd rather than rsil, whose 3100 ppm/K tilts the response at the hot corners.
-xr1p    pri_p  vcc    gnd  rppd      w=1.596u   l=0.5u
-xr1n    pri_n  vcc    gnd  rppd      w=1.596u   l=0.5u
+xr1p    pri_p  vcc    gnd  rppd      w=0.8u   l=0.5u
+xr1n    pri_n  vcc    gnd  rppd      w=0.8u   l=0.5u
 
-* Ca tops the 8-cell driver's 27 fF and its neutralization dummies' 4 fF
+* Ca tops the 10-cell driver's 34 fF and its neutralization dummies' 5 fF
 * (collector to substrate, differential) up to a C1/t = 66 fF differential
-xca     pri_p  pri_n       cap_cmim  w=4.82u  l=4.82u
+xca     pri_p  pri_n       cap_cmim  w=4.22u  l=4.22u
 
 * --- centre-tap snubbers -------------------------------------------------------
 
