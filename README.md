@@ -25,60 +25,59 @@ search clocked by the tester.
 
 ## Results
 
-Every figure below was made by `signoff run signoff/henspan.toml` in the CI run of revision 46036d8
-(doc/design_review.rst, section 3), on the
-extracted netlists of the drawn pa_out, pa_bias and pa_dac (merged fingers, capacitance only) with
-the other blocks as schematics (their transformers and inductors stay lumped), and with the bus
-inductance and resistance of the drawn output array estimated in ip/henspan.sp. The corners are tt;
-ss at 1.1 V and 0 and 85 C; ff at 1.3 V and 0 and 85 C, with twenty mismatch samples a corner for
-the trim rows. "Worst" is the worst corner or sample. Rows marked model come from the Python model
-(henspan/model.py) fed by the block runs of the same run, the others from the transistors.
+Every figure below was made by `signoff run signoff/henspan.toml` in the CI run of revision 4c93b12
+(doc/design_review.rst, section 4), on the extracted netlists of the drawn pa_out, pa_bias and pa_dac
+(merged fingers, capacitance only) with the other blocks as schematics (their transformers and
+inductors stay lumped), and with the bus, collector-via and strap estimates of the drawn output array
+in ip/henspan.sp. signoff labels these rows "on the schematic" because the undrawn blocks are
+schematics (signoff/pending, row tool_netlist_label). The corners are tt; ss at 1.1 V and 0 and 85 C;
+ff at 1.3 V and 0 and 85 C, with twenty mismatch samples a corner for the trim rows. "Worst" is the
+worst corner or sample. Rows marked model come from the Python model (henspan/model.py) fed by the
+block runs of the same run, the others from the transistors.
 
-The drawn output array misses its networks' budget, so the band falls off above 52 GHz and six rows
-of the specification are missed. They are listed in signoff/pending with their figures after three
-recorded attempts (doc/failures.rst, note 22). On the schematic, before the array was drawn, every
-row was met (doc/design_review.rst).
+The output array was redrawn in four rows with its collector edge facing the output network
+(doc/layout.rst, section 4), and both networks were re-centred on its extraction. Every locked row
+is met at the five corners and every crossing row at the four crossings.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| Whole circuit, trimmed by its own search, gain of a 52 GHz tone | 10 dB or more | 12.37 dB | 7.24 dB (missed) | slow_hot |
-| S21 at 42 GHz | 10 dB or more | 18.18 dB | 13.52 dB | slow_hot |
-| S21 at 52 GHz | 10 dB or more | 12.63 dB | 7.39 dB (missed) | slow_hot |
-| S21 at 62 GHz | 10 dB or more | 5.25 dB (missed) | -0.54 dB (missed) | slow_hot |
-| Peak S21 less lowest S21, 42 to 62 GHz | 3 dB or less | 13.26 dB (missed) | 14.91 dB (missed) | slow_hot |
-| Least Rollett K, 1 to 110 GHz | above 1 | 426 | 357 | fast_cold |
+| Whole circuit, trimmed by its own search, gain of a 52 GHz tone | 10 dB or more | 20.45 dB | 15.93 dB | slow_hot |
+| S21 at 42 GHz | 10 dB or more | 22.34 dB | 17.95 dB | slow_hot |
+| S21 at 52 GHz | 10 dB or more | 21.58 dB | 16.35 dB | slow_hot |
+| S21 at 62 GHz | 10 dB or more | 21.03 dB | 15.52 dB | slow_hot |
+| Peak S21 less lowest S21, 42 to 62 GHz | 3 dB or less | 1.57 dB | 2.44 dB | slow_hot |
+| Least Rollett K, 1 to 110 GHz | above 1 | 69 | 47 | fast_cold |
 | Greatest abs(Delta), 1 to 110 GHz | below 1 | 0.988 | 0.988 | all |
-| Saturated output power at 52 GHz (transient) | 8 dBm or more | 9.44 dBm | 5.79 dBm (missed) | slow_hot |
-| Peak PAE at 52 GHz | 9% or more | 6.3% (missed) | 2.1% (missed) | slow_hot |
-| Trimmed Iq error against 18 mA, 100 samples | 6% or less | 0.48% (nominal) | 3.06% | fast_cold sample 14 |
-| Iq before trim at mid code, 100 samples | printed | 18.98 mA (nominal) | 16.9 to 20.5 mA | all |
-| Quiescent power after trim | 75 mW or less | 44.1 mW | | tt only |
-| Peak Vce of the output pair at 1.3 V | reported | | 2.32 V | fast_cold |
-| Kicked ringing, late against early, common and differential mode, after kicks at the bases, VCC and VB_OUT | 0.5 or less (own row) | 0.0029 | 0.0075 | fast_cold |
-| Model against transistors, Psat at 52 GHz, magnitude of the difference (model) | 0.5 dB or less | 0.08 dB | 0.15 dB | fast_cold |
-| Model, cascade of the block runs, S21 at 52 GHz (model, own row) | 10 dB or more | 12.64 dB | | tt only |
-| Model, stepped imaging chirp, AM-PM at 1 dB compression (model) | 5 deg or less (stretch) | 2.3 deg | 3.0 deg | fast_hot |
-| Model, stepped imaging chirp, group delay greatest less least, 46 to 60 GHz (model) | 5 ps or less (stretch) | 13.7 ps (missed) | 15.3 ps (missed) | fast_cold |
-| Model, trim budget, share of dies outside 6% of 18 mA (model) | printed | 0.011% | 0.042% | slow_hot |
-| Trim logic bench failures, Icarus and Verilator on the RTL, Icarus on the gate netlist; unknowns after reset | 0 | 0; 0 | | |
-| Logic through the stock OpenROAD flow: routing violations; worst slack at the slow and fast library corners, 5% derate | 0; 0 ns or more | 0; 1.04 ns; 0.147 ns | | |
+| Saturated output power at 52 GHz (transient) | 8 dBm or more | 11.99 dBm | 9.77 dBm | slow_hot |
+| Peak PAE at 52 GHz | 9% or more | 12.74% | 9.13% | slow_hot |
+| Trimmed Iq error against 18 mA, 100 samples | 6% or less | 3.65% (worst at tt) | 4.62% | slow_cold |
+| Iq before trim at mid code, 100 samples | printed | 18.10 to 19.38 mA | 16.75 to 20.72 mA | all |
+| Quiescent power after trim | 75 mW or less | 41.5 mW | | tt only |
+| Peak Vce of the output pair at 1.3 V | reported | | 2.28 V | fast_cold |
+| Kicked ringing, late against early (own row) | 0.5 or less | 0.0027 | 0.0056 | fast_cold |
+| Model against transistors, Psat at 52 GHz, magnitude of the difference (model) | 0.5 dB or less | 0.06 dB | 0.08 dB | slow_hot |
+| Model, cascade of the block runs, S21 at 52 GHz (model, own row) | 10 dB or more | 21.59 dB | | tt only |
+| Model, stepped imaging chirp, AM-PM at 1 dB compression (model) | 5 deg or less (stretch) | 1.29 deg | 1.48 deg | slow_hot |
+| Model, stepped imaging chirp, group delay greatest less least, 46 to 60 GHz (model) | 5 ps or less (stretch) | 8.77 ps (missed) | 10.45 ps (missed) | fast_hot |
+| Trim logic bench failures; unknowns after reset | 0 | 0; 0 | | |
+| Logic through the stock OpenROAD flow: routing violations; worst slack slow and fast, 5% derate | 0; 0 ns or more | 0; 1.04 ns; 0.147 ns | | |
 
 At the four crossings of the ranges (`signoff run signoff/crossings.toml` in the same CI run, on the
-same extracted netlists) K stays above 280,
-abs(Delta) below 0.988 and the kicked ringing below 0.004, while S21 at 62 GHz falls to -0.91 dB with
-slow transistors and fast passives (doc/design_benches.rst, section 9).
+same netlists) S21 stays at 14.66 dB or more at 42, 52 and 62 GHz, flatness at 2.75 dB or less (slow
+transistors with fast passives), K above 38 and the kicked ringing below 0.0025.
 
-Four planted faults are caught: driver DC-blocking capacitors entered in nm
-(tests/faults/dc_block_in_nm.patch, fails main_gain_tt), the output network's series inductor
-entered in nH (tests/faults/onet_series_in_nh.patch, fails the model's row model_gain_tt), a search
-without its settling cycle
-(tests/faults/no_settle_cycle.patch, fails the logic bench) and a DAC switch wired to the dump bus
-in the layout (tests/faults/dac_switch_on_dump.patch, fails LVS in signoff/pa_dac.toml). pa_out,
-pa_bias and pa_dac are drawn, pass DRC, LVS and extraction in their own configurations
+Three planted faults are caught: driver DC-blocking capacitors entered in nm
+(tests/faults/dc_block_in_nm.patch, fails main_gain_tt), a search without its settling cycle
+(tests/faults/no_settle_cycle.patch, fails the logic bench) and a DAC switch wired to the dump bus in
+the layout (tests/faults/dac_switch_on_dump.patch, fails LVS in signoff/pa_dac.toml). The output
+network's series inductor entered in nH (tests/faults/onet_series_in_nh.patch) no longer fails the
+model's row model_gain_tt on the re-centred network and is listed as a miss in signoff/pending, so
+henspan.toml ends SIGNOFF OPEN. pa_out, pa_bias and pa_dac pass DRC, LVS and their own rows
 (signoff/pa_out.toml, pa_bias.toml, pa_dac.toml), and their extracted netlists replace their
-schematics in every bench (doc/layout.rst, doc/henspan_core.png). Every figure that misses its
-target is listed in signoff/pending, which CI prints. The datasheet is doc/datasheet.rst, the review findings are in
-doc/design_review.rst and the design failures met so far in doc/failures.rst.
+schematics in every bench (doc/layout.rst, doc/henspan_core.png). Every item still open is listed in
+signoff/pending, which CI prints. The datasheet is doc/datasheet.rst; its figure tables still name
+the CI run of 46036d8 on the first drawn array and are superseded by the table above. The review
+findings are in doc/design_review.rst and the design failures met so far in doc/failures.rst.
 
 ## Sign-off
 
@@ -97,7 +96,7 @@ The seven sign-off benches at the typical corner, side by side in one `signoff s
 It prints one line of figures for each bench (for trim, the spread over its twenty mismatch samples
 and then the nominal run), then one line for each row of the specification with its value at tt and
 whether it is met, and ends with "Not a sign-off". In the CI run of revision 69d23f8 recorded in
-doc/design_review.rst (section 3), with eight runs on eight cores, no run at the five corners took
+doc/design_review.rst (section 4), with eight runs on eight cores, no run at the five corners took
 more than 5 minutes (whole) and no trim sample more than 77 s.
 
 The drawn blocks (build/gds) and their merged extracted netlists (build/merged), which `make signoff`
