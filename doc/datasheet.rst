@@ -12,25 +12,28 @@ with at least 10 dB of gain from 42 to 62 GHz, at 1.1 to 1.3 V and 0 to 85 C.
 
 Both stages are common-emitter npn13G2 pairs, neutralized by cross-coupled
 dummy units whose base-collector junction tracks the active unit's. The
-driver (24 units of Nx = 1 with 50 ohm ballast) runs in class A at 15 mA. The
-output pair (48 units in 24 pair cells, each with 99.6 ohm ballasts and a
-0.5 pF bypass between the two emitters) runs in class AB at 18 mA. The
+driver, ten pair cells of Nx = 1 with each pair's emitters joined on one
+25 ohm ballast, runs in class A at 0.625 mA a device. The output pair, 42
+units in 21 pair cells with each pair's emitters joined on one 50 ohm
+ballast, runs in class AB at 18 mA. The differential signal sees the joined
+emitters as a virtual ground, so no bypass capacitor is needed. The
 interstage and the output network are inductively coupled resonators, each
 turned by a Norton transformation into one transformer and one series
 inductor ("A 40-67 GHz Power Amplifier with 13dBm PSAT and 16% PAE in 28nm
 CMOS LP", Sections III and IV, equations 1 to 7). Both are sized with
-d = 2.4 and m/(d - m) = 1.2. The interstage is scaled for the drawn output
-array's base load, and its series inductor is the array's base bus. The output network presents about 55 ohm between
-the collectors, absorbs 161 fF on each collector and converts to the
-single-ended pad. Windings are lumped models with their DC resistance in
-series and a parallel loss for a Q of 12 at 52 GHz.
+d = 2.4 and m/(d - m) = 1.2. The interstage is scaled by 1.2 for the drawn
+output array's base load, and its series inductor is the array's base bus.
+The output network, at a Norton ratio of 1.6, absorbs 95.5 fF between the
+collectors (about 190 fF on each, the drawn array's devices and wiring) and
+converts to the single-ended pad. Windings are lumped models with their DC
+resistance in series and a parallel loss for a Q of 12 at 52 GHz.
 
 The output stage's quiescent current is trimmed on every die. Its bias is a
-diode-connected reference of 8 output units fed by a 5-bit binary
+diode-connected reference of 7 output units fed by a 5-bit binary
 current-steering DAC (0.7 to 1.3 of nominal) from the host's IREF. During the
-search a replica of 16 output units (one third of the output current) is
-compared with a current forced by the tester on ITRIM, and trim_ctrl runs a
-successive-approximation search clocked by the tester.
+search a replica of 14 output units in 7 pair cells (one third of the output
+current) is compared with a current forced by the tester on ITRIM, and
+trim_ctrl runs a successive-approximation search clocked by the tester.
 
 A Python model, fed by block runs at each corner, gives the gain ripple,
 AM-AM, AM-PM and group delay over the imaging chirp and the trim error
@@ -134,24 +137,25 @@ which combine these ranges with the kit's process corners.
      - 10
 
 The supplies are fed through 0.2 ohm and 100 pH in every bench. In every
-bench the search runs at the corner being measured. How far the quiescent
-current moves when a code found at one supply and temperature is used at
-another was not simulated.
+bench the search runs at the corner being measured. The 6% window holds at
+the supply, temperature and IREF at which the search ran. Under a fixed code
+Iq drifts with supply and temperature and follows IREF in proportion, so a
+code found at 27 C and 1.2 V misses the window at the ends of the supply and
+temperature range.
 
 4. Performance
 ==============
 
 The figures below come from ``signoff run signoff/henspan.toml`` in the CI
-run of revision 46036d8 (doc/design_review.rst, section 3), with the trim search acting at each corner and the code that
-it found on FUSE. pa_out, pa_bias and pa_dac are their extracted netlists
-(capacitance only), the other blocks their schematics, and the bus
-inductance and resistance of the drawn output array are estimated in
-ip/henspan.sp. Corners
-are tt at 1.2 V and 27 C, slow (ss, worst-case passives and HBT) at 1.1 V and
-0 or 85 C, and fast (ff, best-case) at 1.3 V and 0 or 85 C. The drawn output
-array adds more capacitance and inductance than the output network absorbs,
-so the gain falls off above 52 GHz and the rows marked missed are listed in
-signoff/pending (doc/failures.rst, note 22).
+run of revision 6b06b56 (doc/design_review.rst, section 4), with the trim
+search acting at each corner and the code that it found on FUSE. pa_out,
+pa_bias and pa_dac are their extracted netlists (capacitance only), the other
+blocks their schematics, and the inductance and resistance of the drawn
+output array's buses, collector vias and straps are estimated in
+ip/henspan.sp. Corners are tt at 1.2 V and 27 C, slow (ss, worst-case
+passives and HBT) at 1.1 V and 0 or 85 C, and fast (ff, best-case) at 1.3 V
+and 0 or 85 C. Every locked row is met at every corner, and only the stretch
+row of group delay, a figure of the model, is missed (section 5).
 
 .. list-table:: Small signal, 50 ohm ports, differential input, extracted core
    :header-rows: 1
@@ -164,65 +168,74 @@ signoff/pending (doc/failures.rst, note 22).
      - fast_hot
      - Limit
    * - S21 at 42 GHz (dB)
-     - 18.2
-     - 16.6
-     - 13.5
-     - 21.6
-     - 18.4
+     - 22.34
+     - 21.11
+     - 17.95
+     - 25.22
+     - 21.94
      - 10 or more
    * - S21 at 52 GHz (dB)
-     - 12.6
-     - 10.6
-     - 7.4 (missed)
-     - 16.7
-     - 13.4
+     - 21.58
+     - 19.68
+     - 16.35
+     - 25.73
+     - 22.13
      - 10 or more
    * - S21 at 62 GHz (dB)
-     - 5.3 (missed)
-     - 2.8 (missed)
-     - -0.5 (missed)
-     - 9.7 (missed)
-     - 6.4 (missed)
+     - 21.03
+     - 19.06
+     - 15.52
+     - 25.20
+     - 21.50
      - 10 or more
    * - Peak less lowest S21, 42 to 62 GHz (dB)
-     - 13.3 (missed)
-     - 14.4 (missed)
-     - 14.9 (missed)
-     - 11.9 (missed)
-     - 12.1 (missed)
+     - 1.56
+     - 2.07
+     - 2.44
+     - 1.02
+     - 1.22
      - 3 or less
    * - Least K, 1 to 110 GHz
-     - 426
-     - 451
-     - 506
-     - 357
-     - 444
+     - 69
+     - 84
+     - 106
+     - 47
+     - 66
      - above 1
+   * - Whole circuit, gain of a 52 GHz tone (dB)
+     - 20.45
+     - 18.84
+     - 15.93
+     - 23.42
+     - 21.02
+     - 10 or more
    * - Code found by the search
-     - 13
-     - 17
-     - 15
+     - 14
+     - 18
+     - 16
+     - 12
      - 11
-     - 10
-     -
+     - 
 
-The greatest abs(Delta) is 0.988 at every corner. On the schematic at tt it
-lies at 1 GHz, the lowest frequency of the sweep, and falls steadily to 0.02
-near 45 GHz (wrdata files of the sp bench at tt through ``signoff sim``). At
-1 GHz the amplifier has no gain (S21 of -115 dB) and both ports reflect nearly
-all, so abs(Delta) is close to abs(S11 S22). The 300 fF DC-blocking capacitors
-leave the input almost open (abs(S11) 0.9999 at -11 degrees), and the grounded
-secondary of the output balun shorts RFOUT (abs(S22) 0.988 at 178 degrees).
-The common-mode K printed by the sp bench is above 2,000 at every corner,
-because the balun passes almost no common mode to RFOUT. It proves nothing
-about common-mode stability, which the kicked transients of the stab bench
-show instead. A kick on one base of each pair rings down to 0.0075 of its
-early peak-to-peak 1 ns later or less (fast_cold, common mode of the driver),
-and slow kicks on the bases, on VCC and on VB_OUT, watched in 1 ns windows
-for loops down to 1 GHz, to 0.0021 or less (fast_hot). Both are from the same
-``signoff run`` on the extracted core. A 3.3 ohm resistor in the
-interstage's secondary centre tap damps the output pair's common mode, which
-rang at 46 GHz at fast_cold without it.
+The whole-circuit gain is read from the macro's transient at 52 GHz, after
+the search that it runs itself, in the last ten periods of a -20 dBm tone.
+The greatest abs(Delta) is 0.988 at every corner. At tt it lies at 1 GHz,
+the lowest frequency of the sweep, and its least is 0.03 at 69.5 GHz (the sp
+bench's port files in the same run). At 1 GHz the amplifier has no gain
+(S21 of -111 dB) and both ports reflect nearly all, so abs(Delta) is close to
+abs(S11 S22). The 300 fF DC-blocking capacitors leave the input almost open
+(abs(S11) 0.9999 at -11 degrees), and the grounded secondary of the output
+balun shorts RFOUT (abs(S22) 0.988 at 178 degrees). The common-mode K printed
+by the sp bench is above 50,000 at every corner, because the balun passes
+almost no common mode to RFOUT. It proves nothing about common-mode
+stability, which the kicked transients of the stab bench show instead. A kick
+on one base of each pair rings down to 0.0056 of its early peak-to-peak 1 ns
+later or less (fast_cold, common mode of the driver), and slow kicks on the
+bases, on VCC and on VB_OUT, watched in 1 ns windows for loops down to 1 GHz,
+to 0.0030 or less (slow_cold, VB_OUT). Both are from the same ``signoff
+run`` on the extracted core. A 3.3 ohm resistor in the interstage's
+secondary centre tap damps the output pair's common mode, which rang at
+46 GHz at fast_cold without it.
 
 .. image:: s21.png
 
@@ -230,7 +243,8 @@ The specification's ranges also allow the transistors and the passives to
 sit at opposite corners, and the temperature at either end with either
 supply. The table below gives the sp and stab figures at these four
 crossings, from ``signoff run signoff/crossings.toml`` in the same CI run on
-the same netlists.
+the same netlists. The crossing of slow transistors with fast passives has
+the least margin, 2.75 dB of flatness against 3 dB.
 
 .. list-table:: Small signal and stability at the crossings, extracted core
    :header-rows: 1
@@ -242,34 +256,34 @@ the same netlists.
      - ff HBT, ss passives, 1.3 V, 0 C
      - Limit
    * - S21 at 42 GHz (dB)
-     - 17.0
-     - 18.1
-     - 12.3
-     - 22.5
+     - 21.42
+     - 21.72
+     - 17.30
+     - 26.17
      - 10 or more
    * - S21 at 52 GHz (dB)
-     - 11.1
-     - 12.9
-     - 6.1 (missed)
-     - 18.1
+     - 20.03
+     - 21.84
+     - 16.17
+     - 25.63
      - 10 or more
    * - S21 at 62 GHz (dB)
-     - 3.2 (missed)
-     - 6.0 (missed)
-     - -0.9 (missed)
-     - 10.0
+     - 19.48
+     - 21.19
+     - 14.66
+     - 25.63
      - 10 or more
    * - Peak less lowest S21, 42 to 62 GHz (dB)
-     - 14.3 (missed)
-     - 12.3 (missed)
-     - 14.6 (missed)
-     - 12.4 (missed)
+     - 1.97
+     - 1.26
+     - 2.75
+     - 1.33
      - 3 or less
    * - Least K, 1 to 110 GHz
-     - 428
-     - 475
-     - 619
-     - 287
+     - 78
+     - 70
+     - 127
+     - 38
      - above 1
    * - Greatest abs(Delta), 1 to 110 GHz
      - 0.988
@@ -278,11 +292,20 @@ the same netlists.
      - 0.988
      - below 1
    * - Kicked ringing, late against early
-     - 0.0034
-     - 0.0035
-     - 0.0028
-     - 0.0033
+     - 0.0025
+     - 0.0023
+     - 0.0021
+     - 0.0019
      - 0.5 or less (own row)
+   * - Code found by the search
+     - 14
+     - 13
+     - 16
+     - 12
+     - 
+
+The large-signal figures come from the pa bench, eight steps of available
+power at 52 GHz, each 0.6 ns long and read in its last ten periods.
 
 .. list-table:: Large signal at 52 GHz, stepped transient, -20 to +4 dBm available, extracted core
    :header-rows: 1
@@ -295,68 +318,75 @@ the same netlists.
      - fast_hot
      - Limit
    * - Small-signal gain (dB)
-     - 12.1
-     - 10.1
-     - 6.9
-     - 16.0
-     - 12.9
-     -
+     - 20.45
+     - 18.84
+     - 15.93
+     - 23.43
+     - 21.03
+     - 
    * - Saturated output power (dBm)
-     - 9.4
-     - 7.5 (missed)
-     - 5.8 (missed)
-     - 11.3
-     - 10.7
+     - 11.99
+     - 10.39
+     - 9.77
+     - 13.69
+     - 13.35
      - 8 or more
    * - Peak PAE, both supplies (%)
-     - 6.3 (missed)
-     - 3.9 (missed)
-     - 2.1 (missed)
-     - 9.4
-     - 7.9 (missed)
+     - 12.74
+     - 10.71
+     - 9.13
+     - 15.42
+     - 14.43
      - 9 or more
    * - Output 1 dB compression (dBm)
-     - -0.3
-     - -1.6
-     - -1.7
-     - 0.4
-     - 1.1
-     -
+     - 2.26
+     - 0.78
+     - -0.15
+     - 4.91
+     - 3.21
+     - 
+   * - AM-PM at 1 dB compression, interpolated between steps (deg)
+     - 1.63
+     - 1.71
+     - 1.90
+     - 1.18
+     - 1.42
+     - 
    * - Peak Vce of the output pair (V)
-     - 1.98
-     - 1.72
-     - 1.61
-     - 2.32
-     - 2.24
+     - 1.91
+     - 1.64
+     - 1.59
+     - 2.28
+     - 2.22
      - reported
    * - Least Vce of the output pair at the top step (V)
-     - 0.24
+     - 0.27
      - 0.29
-     - 0.43
-     - 0.18
-     - 0.21
-     -
-   * - Output pair base current at the top step (uA)
-     - 73
-     - 70
-     - 129
-     - 109
-     - 83
-     -
+     - 0.31
+     - 0.24
+     - 0.24
+     - 
+   * - Output array base current at the top step (mA)
+     - 0.67
+     - 0.53
+     - 0.57
+     - 0.50
+     - 0.87
+     - 
 
 The saturated output power is the greatest output power of the sweep, at
-+4 dBm available. The small-signal gain at 52 GHz is 6 dB under the
-schematic's, because the output network no longer matches the drawn array,
-and the saturated power and PAE fall with it. The output bases are held by
-the low-impedance VB_OUT reference, so the collector swing above the
-open-base breakdown is safe. At the top step the least Vce of the output pair
-is 0.18 to 0.43 V, below the 0.4 V to which the HBT model card is fitted at
-every corner but slow_hot.
++4 dBm available. Peak PAE counts the power of both supplies. Its least
+margin is at slow_hot, 9.13% against 9%. The output bases are held by the
+low-impedance VB_OUT reference, so the collector swing above the open-base
+breakdown is safe. At the top step the least Vce of the output pair is 0.24
+to 0.31 V, below the 0.4 V to which the HBT model card is fitted at every
+corner but slow_hot (budget_vce_least in signoff/pending).
 
 .. image:: power.png
 
 The trim figures below come from the same ``signoff run`` on the extracted
-core, twenty mismatch samples at each corner.
+core, twenty mismatch samples at each corner, each trimmed by the search at
+its own corner.
 
 .. list-table:: Bias and trim
    :header-rows: 1
@@ -365,30 +395,31 @@ core, twenty mismatch samples at each corner.
      - Value
      - Limit
    * - Trimmed Iq error against 18 mA, worst of 100 samples (5 corners x 20)
-     - 3.06% (fast_cold sample 14)
+     - 4.62% (slow_cold sample 2)
      - 6% or less
+   * - Trimmed Iq error, worst of twenty samples, tt
+     - 3.65% (sample 10)
+     -
    * - Iq before trim at mid code, 100 samples
-     - 16.9 to 20.5 mA
+     - 16.75 to 20.72 mA
      - printed
    * - Iq at mid code, nominal, tt
-     - 18.98 mA (1.055 x 18 mA)
+     - 18.71 mA (1.040 x 18 mA)
      -
    * - Quiescent power after trim, tt
-     - 44.1 mW
+     - 41.5 mW
      - 75 mW or less
-   * - DAC range, code 0 and 31, of nominal
-     - 0.70 and 1.29 to 1.30
+   * - DAC current at codes 0 and 31, 60 samples at tt, slow_cold and fast_hot
+     - 1.99 to 2.21 mA and 3.73 to 4.14 mA, a ratio of 1.866 to 1.877
      -
-   * - DAC DNL, nominal
-     - 0.023 LSB or less
-     -
-   * - Comparator trip error, nominal
-     - 2 to 10 uA
-     -
+   * - DAC DNL over all 32 codes, worst of the same 60 samples
+     - 0.110 LSB (fast_hot sample 1)
+     - 0.2 LSB or less (pa_dac's own row)
 
-The DAC and comparator figures come from benches/design/dac_codes.sp and
-benches/design/cmp_trip.sp at the five corners, without mismatch. The model's
-trim budget (section 5) predicts the spread from block runs.
+The DAC figures come from the bench dac_alone of ``signoff run
+signoff/pa_dac.toml`` in the same CI run, on the extracted pa_dac with the
+search's half-LSB offset on and its output held at 0.9 V. The model's trim
+budget (section 5) predicts the spread from block runs.
 
 .. image:: trim_histogram.png
 
@@ -454,13 +485,17 @@ read in its last ten periods as the pa bench reads it. Its greatest output
 power is the transistors' Psat against which the model's is held. The
 model's three transients integrate with trap at 0.5 ps, which reads the
 small-signal gain within 0.1 dB of AC. The pa bench integrates with gear at
-0.5 ps, which damps the resonant networks and reads Psat about 0.15 dB lower
-(doc/failures.rst, note 23), so the Psat of the model bench's own transient
-stands 0.04 to 0.15 dB above the pa bench's. An output unit heats with a
-time constant near 4.9 ns, longer than a step. Held at +4 dBm for 25 ns, the
-macro's output power moved by +0.015, -0.083 and +0.021 dB at tt, slow_hot
-and fast_cold against its value at 0.6 ns (``make psat-settle``,
-doc/design_benches.rst, section 10), so the steps are not lengthened.
+0.25 ps, because trap stopped with "timestep too small" at fast_hot and gear
+at 0.5 ps damps the resonant networks and reads Psat about 0.1 dB low
+(doc/failures.rst, note 23). Psat and PAE are read with gear at 0.25 ps. At
+finer steps ngspice reads them lower through the kit HBT card's epitaxial
+charge term (qco), not through the circuit. The Psat of the model bench's
+own transient stands 0.01 to 0.05 dB above the pa bench's. An output unit
+heats with a time constant near 4.9 ns, longer than a step. Held at +4 dBm
+for 25 ns, the first drawn array's output power moved by +0.015, -0.083 and
++0.021 dB at tt, slow_hot and fast_cold against its value at 0.6 ns
+(``make psat-settle``, doc/design_benches.rst, section 10), so the steps
+are not lengthened.
 
 The stepped imaging chirp runs from 42 to 62 GHz in 0.5 GHz steps, each at
 constant amplitude. At every step the model gives the output amplitude and
@@ -468,13 +503,15 @@ phase from -20 to +4 dBm available in 0.05 dB steps. AM-PM is the phase at
 1 dB compression against the lowest drive's, interpolated at the
 compression point, and the table gives the worst step. Group delay is
 -dphi/domega by central differences over the steps, at -20 dBm and at the
-input power of 1 dB compression at 52 GHz. Its spread from 46 to 60 GHz
-misses the stretch limit of 5 ps at every corner, because the band's gain
-falls off above 52 GHz with the drawn output array (section 4), and the
-delay follows the gain slope.
+input power of 1 dB compression at 52 GHz. Its spread from 46 to 60 GHz,
+6.1 to 10.5 ps, misses the stretch limit of 5 ps at every corner. The delay
+is greatest at the low edge of the band and least at 54 to 59 GHz. The
+networks were centred for gain and flatness, not for delay
+(stretch_group_delay in signoff/pending).
 
 The table below gives the model's figures from the model bench of
-``signoff run signoff/henspan.toml`` on the extracted core.
+``signoff run signoff/henspan.toml`` in the CI run of revision 6b06b56, on
+the extracted core.
 
 .. list-table:: Model against the transistors, extracted core
    :header-rows: 1
@@ -487,79 +524,83 @@ The table below gives the model's figures from the model bench of
      - fast_hot
      - Limit
    * - Psat at 52 GHz, model / transistors (dBm)
-     - 9.60 / 9.52
-     - 7.66 / 7.65
-     - 6.00 / 5.94
-     - 11.53 / 11.37
-     - 10.94 / 10.81
-     -
+     - 12.10 / 12.04
+     - 10.47 / 10.43
+     - 9.90 / 9.82
+     - 13.67 / 13.70
+     - 13.45 / 13.40
+     - 
    * - Psat, model less transistors, magnitude (dB)
-     - 0.08
-     - 0.01
+     - 0.06
      - 0.05
-     - 0.15
-     - 0.13
+     - 0.08
+     - 0.03
+     - 0.05
      - 0.5 or less
    * - S21 at 52 GHz, model (dB)
-     - 12.64
-     - 10.62
-     - 7.41
-     - 16.75
-     - 13.42
+     - 21.59
+     - 19.69
+     - 16.37
+     - 25.74
+     - 22.15
      - 10 or more, tt (own row)
    * - S21 at 42, 52 and 62 GHz, model less the macro's AC run, largest magnitude (dB)
-     - 0.014
-     - 0.015
-     - 0.023
+     - 0.012
+     - 0.022
+     - 0.019
+     - 0.011
      - 0.013
-     - 0.015
-     -
+     - 
    * - Input 1 dB compression at 52 GHz (dBm available)
-     - -11.3
-     - -11.1
-     - -8.5
-     - -13.1
-     - -10.6
-     -
+     - -15.5
+     - -15.2
+     - -13.4
+     - -16.6
+     - -15.0
+     - 
    * - Compression there, driver / output stage (dB)
-     - 0.25 / 1.12
-     - 0.28 / 0.98
-     - 0.38 / 0.77
-     - 0.19 / 1.61
-     - 0.26 / 1.10
-     -
+     - 0.49 / 2.04
+     - 0.48 / 1.83
+     - 0.42 / 1.25
+     - 0.64 / 2.74
+     - 0.48 / 1.90
+     - 
    * - AM-PM at 1 dB compression, worst of 41 chirp steps (deg)
-     - 2.3
-     - 1.6
-     - 1.8
-     - 2.9
-     - 3.0
+     - 1.3
+     - 1.4
+     - 1.5
+     - 1.1
+     - 1.2
      - 5 or less (stretch)
    * - Group delay, greatest less least, 46 to 60 GHz, small signal / worst drive (ps)
-     - 13.6 / 13.7
-     - 12.9 / 13.1
-     - 12.3 / 12.5
-     - 15.3 / 15.3
-     - 14.5 / 14.5
+     - 8.8 / 8.8
+     - 6.7 / 6.7
+     - 6.1 / 6.2
+     - 10.3 / 10.3
+     - 10.5 / 10.5
      - 5 or less (stretch), missed
    * - Fit, greatest distance from its points, driver (dB / deg)
-     - 0.04 / 0.18
-     - 0.04 / 0.17
-     - 0.03 / 0.18
-     - 0.04 / 0.19
-     - 0.03 / 0.18
-     -
+     - 0.10 / 0.61
+     - 0.09 / 0.50
+     - 0.02 / 0.34
+     - 0.16 / 0.82
+     - 0.08 / 0.56
+     - 
    * - Fit, greatest distance from its points, output stage (dB / deg)
-     - 0.12 / 0.72
-     - 0.07 / 0.62
-     - 0.08 / 0.52
-     - 0.27 / 1.12
-     - 0.11 / 0.73
-     -
+     - 0.35 / 1.41
+     - 0.35 / 1.12
+     - 0.23 / 0.75
+     - 0.41 / 2.02
+     - 0.30 / 1.56
+     - 
 
 Against the pa bench's eight steps at 52 GHz, which integrate with gear, the
-model's gain lies 0.35 dB or less above the transistors' and its AM-PM
-2.3 degrees or less under it, at every corner. The figure below shows tt and
+model's gain lies within 0.45 dB of the transistors' at every corner. Its
+AM-PM lies under theirs at every step, by up to 5.2 degrees at tt and up to
+7.8 degrees at fast_cold, and the gap is widest at the top step, +4 dBm. At
+1 dB compression the pa bench reads 1.2 to 1.9 degrees of AM-PM at 52 GHz
+(section 4) and the model 1.1 to 1.5 degrees at the worst chirp step, both
+under the stretch limit of 5 degrees. The figure below shows tt and
 slow_hot, and the group delay follows it.
 
 .. image:: amam_ampm.png
@@ -577,7 +618,7 @@ HBT mismatch model, which draws each npn13G2 instance's area with a 10%
 standard deviation (sg13g2_hbt_mod_mismatch.lib in the kit). An area change
 moves a unit's current by 1 - RE/Rtot of itself, RE the ballast and Rtot the
 unit's incremental resistance from VB_OUT, which the run measures, so the
-ratio's standard deviation is that share times 10% times sqrt(1/48 + 1/16).
+ratio's standard deviation is that share times 10% times sqrt(1/42 + 1/14).
 The fused code leaves Iq between the mission-mode offset less one step and
 the offset. The table below gives the budget of the same signoff run.
 
@@ -592,100 +633,104 @@ the offset. The table below gives the budget of the same signoff run.
      - fast_hot
      - Limit
    * - Code found by the search
-     - 13
-     - 17
-     - 15
+     - 14
+     - 18
+     - 16
+     - 12
      - 11
-     - 10
-     -
+     - 
    * - DAC step at 18 mA (% of 18 mA)
-     - 1.99
-     - 1.80
-     - 1.90
-     - 2.09
-     - 2.14
-     -
+     - 1.95
+     - 1.75
+     - 1.86
+     - 2.04
+     - 2.10
+     - 
    * - Greatest DNL of the four steps around the code (LSB)
      - 0.003
-     - 0.005
+     - 0.008
      - 0.003
      - 0.004
      - 0.004
-     -
+     - 
    * - Mission less trim-mode Iq at one code (LSB)
      - 0.65
      - 0.72
-     - 0.85
+     - 0.86
      - 0.58
      - 0.61
-     -
+     - 
    * - Replica ratio error / comparator trip error, systematic (%)
-     - +0.10 / -0.04
-     - +0.11 / -0.02
-     - +0.17 / -0.03
-     - +0.06 / -0.07
-     - +0.09 / -0.10
-     -
+     - +0.16 / -0.08
+     - +0.16 / -0.07
+     - +0.23 / -0.07
+     - +0.13 / -0.12
+     - +0.15 / -0.15
+     - 
    * - Current share of an area change of one unit
-     - 0.50
-     - 0.49
-     - 0.54
-     - 0.47
-     - 0.53
-     -
+     - 0.48
+     - 0.48
+     - 0.52
+     - 0.45
+     - 0.51
+     - 
    * - Replica ratio, standard deviation from the kit's area mismatch (%)
-     - 1.44
-     - 1.42
-     - 1.56
-     - 1.36
-     - 1.54
-     -
+     - 1.49
+     - 1.47
+     - 1.60
+     - 1.40
+     - 1.58
+     - 
    * - Worst of twenty samples, terms added, 95% bound (%)
-     - 5.8
-     - 5.7
-     - 6.5
-     - 5.4
-     - 6.1
+     - 5.99
+     - 5.91
+     - 6.73
+     - 5.65
+     - 6.35
      - 6 or less (trim row)
    * - Share of dies outside 6% (%)
+     - 0.014
      - 0.011
-     - 0.008
-     - 0.042
-     - 0.005
-     - 0.028
-     -
+     - 0.049
+     - 0.007
+     - 0.036
+     - 
    * - Untrimmed factor that trims within 6%, random error left out
-     - 0.70 to 1.44
-     - 0.76 to 1.55
-     - 0.73 to 1.49
-     - 0.67 to 1.39
-     - 0.65 to 1.36
-     -
+     - 0.71 to 1.46
+     - 0.77 to 1.57
+     - 0.74 to 1.51
+     - 0.68 to 1.40
+     - 0.66 to 1.37
+     - 
    * - Worst error over the untrimmed spread of 0.85 to 1.25, random error left out (%)
-     - 1.40
-     - 1.45
-     - 1.74
-     - 1.23
+     - 1.25
+     - 1.24
+     - 1.64
      - 1.29
-     -
+     - 1.27
+     - 
 
 The bound that adds every term's worst and the random term's 95% limit
 passes 6% at slow_hot and fast_hot, while the trim bench's 100 samples (5
-corners of 20) reach 3.06% at worst (section 4). Taking the quantization as
+corners of 20) reach 4.62% at worst (section 4). Taking the quantization as
 spread evenly over its step and the random ratio error as normal, the share
-of dies outside 6% is 0.04% at slow_hot and 0.03% or less at the other
+of dies outside 6% is 0.05% at slow_hot and 0.04% or less at the other
 corners. The random term dominates. The replica ratio's standard deviation
-predicted here, 1.36 to 1.56%, agrees with the 1.5 to 1.6% measured over
-twenty samples (budget_replica_random in signoff/pending).
+predicted here is 1.40 to 1.60%. The trim bench prints each sample's
+open-loop ratio error, and over its twenty samples, which draw the same
+mismatch at every corner, the standard deviation is 1.68 to 1.99%
+(budget_replica_random in signoff/pending).
 
 6. Trim procedure
 =================
 
 The output-stage current is trimmed once at production test, with RF off.
 The tester runs one search of trim_ctrl, reads the code that it found and
-fuses it. The table below gives the steps in order. Simulated times are those
-of the tester in benches/harness.sp, counted from the start of the supply
-ramp. E0 is the rising TCLK edge that samples TSTART, and E1 to E7 are the
+fuses it. The fused code holds Iq within 6% of 18 mA at the supply,
+temperature and IREF of that search, and away from them Iq drifts under the
+fixed code (section 3). The table below gives the steps in order. Simulated
+times are those of the tester in benches/harness.sp, counted from the start
+of the supply ramp. E0 is the rising TCLK edge that samples TSTART, and E1 to E7 are the
 rising edges after it.
 
 .. list-table:: Trim steps
@@ -837,10 +882,11 @@ PCells by layout/draw.py. Each passes DRC, LVS and extraction in its own
 configuration (signoff/pa_out.toml, pa_bias.toml, pa_dac.toml), and its
 extracted netlist, capacitance only and with parallel fingers merged, takes
 its schematic's place in every bench. The transformers, inductors, the
-driver, the comparator and the logic stay outside the drawn core. The bus
-inductance and resistance of the drawn output array, which extraction does
-not give, are estimated from its geometry in ip/henspan.sp. The table below
-gives the blocks' sizes (doc/layout.rst).
+driver, the comparator and the logic stay outside the drawn core. The
+inductance and resistance of the drawn output array's buses, collector via
+stacks and emitter straps, which extraction does not give, are estimated
+from its geometry in ip/henspan.sp (doc/layout.rst, section 4.4). The table
+below gives the blocks' sizes.
 
 .. list-table:: Drawn blocks
    :header-rows: 1
@@ -849,15 +895,17 @@ gives the blocks' sizes (doc/layout.rst).
      - Size (um)
      - Contents
    * - pa_out
-     - 395 x 124
-     - 32 pair cells in two rows of 16, 24 of the output and 8 of the
-       replica interleaved, collector buses on TopMetal2 in the channel
+     - 219.0 x 33.8
+     - 28 pair cells, one a column at a pitch of 6.51 um, each column holding
+       its two actives between their dummies in four device rows. 21 cells
+       of the output and 7 of the replica interleaved. Collector buses on
+       TopMetal2 over the devices, on the edge that faces pa_onet
    * - pa_dac
      - 415 x 227
      - 5-bit unit-source array with dummies, half-LSB cell and switches
    * - pa_bias
      - 201 x 51
-     - Diode-connected reference of 8 output units and the driver's reference
+     - Diode-connected reference of 7 output units and the driver's reference
 
 The picture below is drawn by ``make snapshot`` from the layout scripts'
 GDS, pa_out above pa_bias and pa_dac.
@@ -868,16 +916,35 @@ GDS, pa_out above pa_bias and pa_dac.
 ======================
 
 Every row of the specification is built and runs in CI (``.ci/run``, which
-runs ``signoff run`` on every configuration in signoff/). With the drawn
-output array the rows S21 at 52 and 62 GHz, flatness, whole-circuit gain at
-slow_hot, saturated power and PAE are missed, after three recorded attempts
-(doc/failures.rst, note 22), and are listed in signoff/pending with their
-figures, as is the stretch row of group delay. The model's agreement with
-the transistors, model_psat, is met at every corner. Four planted faults are
-caught: driver DC blocks entered in nm (main_gain_tt), the output network's
-series inductor entered in nH, which moves the model's gain (model_gain_tt),
-a search without its settling cycle (the logic bench), and a DAC switch
-wired to the dump bus in the layout (LVS of pa_dac).
+runs ``signoff run`` on every configuration in signoff/). In the CI run of
+revision 6b06b56 every locked row is met at the five corners and every
+crossing row at the four crossings. pa_out, pa_bias, pa_dac and the
+crossings end SIGNOFF PASS. henspan.toml ends SIGNOFF OPEN, because one
+planted fault is not caught and is listed in signoff/pending. CI prints that
+list, which also holds the project's own open items, each with its figure
+and reason. The list below gives what it holds.
+
+* The planted fault onet_series_in_nh, the output network's series inductor
+  entered in nH, is not caught. The model's S21 at 52 GHz stays above the
+  10 dB of its row under it, because the network's Q resistor carries the
+  signal. No circuit fault that moves a model figure past its row is caught
+  at present.
+* The stretch row of group delay, which the model misses at every corner
+  (section 5).
+* Budget rows, where the built circuit departs from the plan's budgets
+  without missing a row of the specification: the DC impedance of VB_OUT,
+  the bias blocks' current, the split of gain between the stages, the Iq
+  step as the replica turns off, the least Vce of the output pair at the top
+  power step, and the replica ratio's random error. The figures of the
+  first four come from design benches and block runs made before the output
+  array was redrawn, and were not measured again.
+* tool_netlist_label, because signoff labels the rows of henspan.toml and
+  crossings.toml as measured on the schematic while pa_out, pa_bias and
+  pa_dac are simulated as extracted netlists.
+
+Three planted faults are caught: driver DC blocks entered in nm
+(main_gain_tt), a search without its settling cycle (the logic bench), and a
+DAC switch wired to the dump bus in the layout (LVS of pa_dac).
 
 ``make touchstone`` writes the macro's three-port S-parameters at the five
 corners to build/touchstone/henspan_CORNER.s3p (RFIN_P, RFIN_N and RFOUT,

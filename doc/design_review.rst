@@ -306,8 +306,8 @@ schematics).
      - high
      - No fixed base budget. The interstage is re-centred on the drawn base
        load (92 to 94 fF a base of wiring) at a = 1.2, and the driver's DC
-       power counts in PAE; the driver is back to eight cells a side.
-     - pae_peak at the five corners: Psat 9.77 dBm and PAE 9.13% at slow_hot, the least of the five corners, with the collector vias of the drawn stacks (1.1 ohm a side) in ip/henspan.spE.
+       power counts in PAE; the driver has ten pair cells.
+     - pae_peak at the five corners: Psat 9.77 dBm and PAE 9.13% at slow_hot, the least of the five corners, with the collector vias of the drawn stacks (1.1 ohm a side) in ip/henspan.sp.
    * - C5
      - A bypass MIM over the devices would add 86 to 115 fF to a base bus
        under it.
@@ -323,7 +323,7 @@ schematics).
      - The search and trim transients run at ngspice's own trtol with KLU,
        and the trim deck's step may grow to 10 ns between tester edges,
        which halves each trim run with every figure within 0.01% of Iq.
-     - Two CI runs in fresh clones, section 4: 4c93b12 took 15 min 48 s and 85.2 CPU-minutes on 8 cores; the second run is recorded in section 4.
+     - CI runs in fresh clones, section 4: 4c93b12 took 15 min 48 s and 85.2 CPU-minutes on 8 cores, and 6b06b56 19 min 12 s and 115.4 CPU-minutes.
    * - C7
      - pa_dac's row dac_dnl took 20 samples with no corners key, so it ran
        at tt alone.
@@ -337,14 +337,20 @@ schematics).
        budgeted a 1% ratio spread.
      - low
      - touchstone stops on a run that failed; the pa bench integrates with
-       trap; the trim budget states the mutual heating and the dummies'
-       neutralization error as estimates; the ratio spread is carried at
-       its measured size.
+       gear at 0.25 ps, trap having stopped at fast_hot; the trim budget
+       states the mutual heating and the dummies' neutralization error as
+       estimates; the ratio spread is carried at its measured size.
      - pa at tt reads 0.08 dB more Psat on trap, in 55 s of mission run
        against 75 s. Model bench trim budget: replica and output within
        0.01 K of each other during the search, the array 0.24 K cooler
        (0.60% of Iq) once the replica turns off, 2.18% of Cbc of random
-       neutralization error a side. Trimmed Iq error at most 4.62% over 100 samples (slow_cold)..
+       neutralization error a side. Trimmed Iq error at most 4.62% over 100 samples (slow_cold).
+   * - C9
+     - A code found at 27 C and 1.2 V, then held, missed 6% at the supply and
+       temperature ends. The datasheet named no trim condition.
+     - medium
+     - Datasheet sections 3 and 6 say where the window holds.
+     - None, a document change.
 
 4. Run time
 ===========
@@ -359,7 +365,11 @@ stopped the model's own transient. Revision 4c93b12, with the trim and
 search decks at 1 ns steps and the pa bench on gear at 0.25 ps, exited 0 in
 15 min 48 s with 85.2 CPU-minutes (5,056 s user and 57 s system): crossings,
 pa_bias, pa_dac and pa_out PASS, henspan OPEN on the listed fault miss. The
-trim bench now takes about 15 s a run against 29 s.
+trim bench now takes about 15 s a run against 29 s. Revision 6b06b56, which
+changed no bench or circuit, exited 0 in 19 min 12 s with 115.4 CPU-minutes
+(6,867 s user and 54 s system), with the same figures, verdicts and caught
+faults. That clone lay outside the checkout's folder, so signoff found no
+../shared/lock there and compared no lock. ``signoff lock`` in the checkout passed. The datasheet's tables and curves come from its run folders.
 
 
 One whole ``.ci/run`` in a fresh clone of revision 46036d8, with an empty

@@ -442,9 +442,9 @@ Fix
      0.15 dB, with the output phase within 0.93 degree of the macro's at 0,
      +2 and +4 dBm. This is the model now.
 
-  The pa bench still integrates with gear at 0.5 ps, so its Psat reads about
+  The pa bench then integrated with gear at 0.5 ps, so its Psat read about
   0.15 dB under a trap run of the same macro at slow_hot (5.79 against
-  5.94 dBm).
+  5.94 dBm). It now integrates with gear at 0.25 ps (benches/pa_rf.sp).
 
 24. The tester forced ITRIM while the replica was off
 =====================================================
@@ -568,8 +568,10 @@ Fix
      Psat 9.15 dBm, flatness 2.43 dB; col_cap 198.5 fF at the crossing.
      This is the drawing now.
 
-  Peak PAE at slow_hot stays under the specification's 9% and is listed
-  in signoff/pending. The collector stacks can take no more vias within
+  Peak PAE at slow_hot stayed under the specification's 9% with this
+  drawing and the driver of eight pair cells. The driver of ten pair cells
+  (ip/pa_drv.sp) then took it to 9.13% (pa bench, CI run of 6b06b56,
+  extracted array). The collector stacks can take no more vias within
   200 fF a collector, which is what pa_onet absorbs at the crossing. Units
   of Nx = 2 at half the count would halve the device connections of each
   collector and free about 15 fF for via arrays, at the cost of a new

@@ -185,7 +185,7 @@ units meets the bus budget but leaves about 45 fF for the wiring of each
 collector at slow_cold, which the first drawing exceeded 2.6 times. The
 four-row arrangement with 21 units meets both budgets with margin and is
 drawn. Its replica spread reaches 1.67% at the largest d, against the plan's
-1.6%. The trim budget carries it (section 6 of the datasheet), because the
+1.6%. The trim budget carries it (section 5 of the datasheet), because the
 worst trimmed error of the first array was 3.06% against 6%.
 
 4.2 Drawn array
@@ -438,8 +438,8 @@ the device counts and the wiring capacitance that Magic extracts.
 
 The extracted netlist is flat. Its 112 npn13G2 are numbered (X71 to X182
 in pa_out) and the cells' inner nets are named after the emitters
-(emitter, emitter_, and so on), because the pair cells are interchangeable
-and LVS matches them in no fixed order. A probe through the schematic's
+(``emitter``, ``emitter_``, and so on), because the pair cells are
+interchangeable and LVS matches them in no fixed order. A probe through the schematic's
 hierarchy, such as @q.xdut.xout.xr00.xqp.qnpn13g2[ic], does not resolve on
 it. The trim bench reads the replica's and the output's emitter currents in
 the strap resistors of ip/henspan.sp instead. layout/merge_fingers.py names

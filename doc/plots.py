@@ -63,7 +63,7 @@ def s21_curves(run, corners, output):
     axis.axvspan(42, 62, color="0.9")
     axis.axhline(10, color="0.4", linestyle="--", linewidth=0.8)
     axis.set_xlim(1, 110)
-    axis.set_ylim(-20, 25)
+    axis.set_ylim(-20, 30)
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("S21, differential in (dB)")
     axis.set_title(f"Small-signal gain, extracted core, {count_words(corners)}")

@@ -25,12 +25,13 @@ search clocked by the tester.
 
 ## Results
 
-Every figure below was made by `signoff run signoff/henspan.toml` in the CI run of revision 4c93b12
-(doc/design_review.rst, section 4), on the extracted netlists of the drawn pa_out, pa_bias and pa_dac
-(merged fingers, capacitance only) with the other blocks as schematics (their transformers and
-inductors stay lumped), and with the bus, collector-via and strap estimates of the drawn output array
-in ip/henspan.sp. signoff labels these rows "on the schematic" because the undrawn blocks are
-schematics (signoff/pending, row tool_netlist_label). The corners are tt; ss at 1.1 V and 0 and 85 C;
+Every figure below was made by `signoff run signoff/henspan.toml` in the CI run of revision 6b06b56
+(doc/design_review.rst, section 4), which printed the same figures as that of 4c93b12, on the
+extracted netlists of the drawn pa_out, pa_bias and pa_dac (merged fingers, capacitance only) with
+the other blocks as schematics (their transformers and inductors stay lumped), and with the bus,
+collector-via and strap estimates of the drawn output array in ip/henspan.sp. signoff labels these
+rows "on the schematic" because the undrawn blocks are schematics (signoff/pending, row
+tool_netlist_label). The corners are tt; ss at 1.1 V and 0 and 85 C;
 ff at 1.3 V and 0 and 85 C, with twenty mismatch samples a corner for the trim rows. "Worst" is the
 worst corner or sample. Rows marked model come from the Python model (henspan/model.py) fed by the
 block runs of the same run, the others from the transistors.
@@ -50,7 +51,7 @@ is met at the five corners and every crossing row at the four crossings.
 | Greatest abs(Delta), 1 to 110 GHz | below 1 | 0.988 | 0.988 | all |
 | Saturated output power at 52 GHz (transient) | 8 dBm or more | 11.99 dBm | 9.77 dBm | slow_hot |
 | Peak PAE at 52 GHz | 9% or more | 12.74% | 9.13% | slow_hot |
-| Trimmed Iq error against 18 mA, 100 samples | 6% or less | 3.65% (worst at tt) | 4.62% | slow_cold |
+| Trimmed Iq error against 18 mA, searched at each corner, 100 samples | 6% or less | 3.65% (worst at tt) | 4.62% | slow_cold |
 | Iq before trim at mid code, 100 samples | printed | 18.10 to 19.38 mA | 16.75 to 20.72 mA | all |
 | Quiescent power after trim | 75 mW or less | 41.5 mW | | tt only |
 | Peak Vce of the output pair at 1.3 V | reported | | 2.28 V | fast_cold |
@@ -75,9 +76,8 @@ model's row model_gain_tt on the re-centred network and is listed as a miss in s
 henspan.toml ends SIGNOFF OPEN. pa_out, pa_bias and pa_dac pass DRC, LVS and their own rows
 (signoff/pa_out.toml, pa_bias.toml, pa_dac.toml), and their extracted netlists replace their
 schematics in every bench (doc/layout.rst, doc/henspan_core.png). Every item still open is listed in
-signoff/pending, which CI prints. The datasheet is doc/datasheet.rst; its figure tables still name
-the CI run of 46036d8 on the first drawn array and are superseded by the table above. The review
-findings are in doc/design_review.rst and the design failures met so far in doc/failures.rst.
+signoff/pending, which CI prints. The datasheet is doc/datasheet.rst. The review findings are in
+doc/design_review.rst and the design failures met so far in doc/failures.rst.
 
 ## Sign-off
 
