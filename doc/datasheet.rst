@@ -596,12 +596,12 @@ the extracted core.
 
 Against the pa bench's eight steps at 52 GHz, which integrate with gear, the
 model's gain lies within 0.45 dB of the transistors' at every corner. Its
-AM-PM lies under theirs at every step, by up to 5.2 degrees at tt and up to
-7.8 degrees at fast_cold, and the gap is widest at the top step, +4 dBm. At
-1 dB compression the pa bench reads 1.2 to 1.9 degrees of AM-PM at 52 GHz
-(section 4) and the model 1.1 to 1.5 degrees at the worst chirp step, both
-under the stretch limit of 5 degrees. The figure below shows tt and
-slow_hot, and the group delay follows it.
+AM-PM lies under theirs at every step above the lowest, by up to 5.2 degrees
+at tt and up to 7.8 degrees at fast_cold, and the gap is widest at the top
+step, +4 dBm. At 1 dB compression the pa bench reads 1.2 to 1.9 degrees of
+AM-PM at 52 GHz (section 4) and the model 1.1 to 1.5 degrees at the worst
+chirp step, both under the stretch limit of 5 degrees. The figure below
+shows tt and slow_hot, and the group delay follows it.
 
 .. image:: amam_ampm.png
 
@@ -730,8 +730,8 @@ fuses it. The fused code holds Iq within 6% of 18 mA at the supply,
 temperature and IREF of that search, and away from them Iq drifts under the
 fixed code (section 3). The table below gives the steps in order. Simulated
 times are those of the tester in benches/harness.sp, counted from the start
-of the supply ramp. E0 is the rising TCLK edge that samples TSTART, and E1 to E7 are the
-rising edges after it.
+of the supply ramp. E0 is the rising TCLK edge that samples TSTART, and E1
+to E7 are the rising edges after it.
 
 .. list-table:: Trim steps
    :header-rows: 1
@@ -935,9 +935,9 @@ and reason. The list below gives what it holds.
   without missing a row of the specification: the DC impedance of VB_OUT,
   the bias blocks' current, the split of gain between the stages, the Iq
   step as the replica turns off, the least Vce of the output pair at the top
-  power step, and the replica ratio's random error. The figures of the
-  first four come from design benches and block runs made before the output
-  array was redrawn, and were not measured again.
+  power step, and the replica ratio's random error. The impedance of
+  VB_OUT, the bias current, the gain split and the Iq step were measured
+  before the output array was redrawn, and not again.
 * tool_netlist_label, because signoff labels the rows of henspan.toml and
   crossings.toml as measured on the schematic while pa_out, pa_bias and
   pa_dac are simulated as extracted netlists.

@@ -369,7 +369,8 @@ trim bench now takes about 15 s a run against 29 s. Revision 6b06b56, which
 changed no bench or circuit, exited 0 in 19 min 12 s with 115.4 CPU-minutes
 (6,867 s user and 54 s system), with the same figures, verdicts and caught
 faults. That clone lay outside the checkout's folder, so signoff found no
-../shared/lock there and compared no lock. ``signoff lock`` in the checkout passed. The datasheet's tables and curves come from its run folders.
+../shared/lock there and compared no lock. ``signoff lock`` in the checkout
+passed. The datasheet's tables and curves come from its run folders.
 
 
 One whole ``.ci/run`` in a fresh clone of revision 46036d8, with an empty

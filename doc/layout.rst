@@ -439,9 +439,9 @@ the device counts and the wiring capacitance that Magic extracts.
 The extracted netlist is flat. Its 112 npn13G2 are numbered (X71 to X182
 in pa_out) and the cells' inner nets are named after the emitters
 (``emitter``, ``emitter_``, and so on), because the pair cells are
-interchangeable and LVS matches them in no fixed order. A probe through the schematic's
-hierarchy, such as @q.xdut.xout.xr00.xqp.qnpn13g2[ic], does not resolve on
-it. The trim bench reads the replica's and the output's emitter currents in
+interchangeable and LVS matches them in no fixed order. A probe through the
+schematic's hierarchy, such as @q.xdut.xout.xr00.xqp.qnpn13g2[ic], does not
+resolve on it. The trim bench reads the replica's and the output's emitter currents in
 the strap resistors of ip/henspan.sp instead. layout/merge_fingers.py names
 the joined emitter of one output cell xu00_e (the node of the first active p
 unit, which must also reach an active n unit), so that the pa bench reads the
