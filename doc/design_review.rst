@@ -371,6 +371,12 @@ changed no bench or circuit, exited 0 in 19 min 12 s with 115.4 CPU-minutes
 faults. That clone lay outside the checkout's folder, so signoff found no
 ../shared/lock there and compared no lock. ``signoff lock`` in the checkout
 passed. The datasheet's tables and curves come from its run folders.
+Revision a4c2ac2, which changed only documents and pending reasons since,
+exited 0 in a fresh clone beside the checkout, where the lock was compared
+and passed, in 17 min 41 s with 108.5 CPU-minutes (6,463 s user and 47 s
+system), with the same figures and verdicts. ``make typical`` ran from a
+fresh clone of 9f9a6f5 with an empty HOME and no build folder, exit 0, in
+4 min 39 s with 19.6 CPU-minutes, venv and layout included.
 
 
 One whole ``.ci/run`` in a fresh clone of revision 46036d8, with an empty
